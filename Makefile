@@ -1,0 +1,52 @@
+# Birch-sieve build: netlists from xschem, logic for Icarus, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+CELLS := array_column bias_dac integrator ota trim_array reset_switch comparator bias_mirror
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/birch_sieve.toml
+
+# Scripts that type out committed schematics and netlists, each beside its output
+GENERATORS := cells/array_column.tcl cells/bias_dac.tcl cells/bias_mirror.tcl cells/integrator.tcl \
+	netlist/switch_array.tcl netlist/birch_sieve.tcl \
+	benches/detectors.tcl benches/column_selects.tcl benches/array_instance.tcl \
+	benches/logic.tcl benches/whole_pins.tcl
+
+.PHONY: all netlist rtl generated test check whole signoff clean
+
+all: netlist rtl
+
+# NETLISTS
+# xschem exits 1 with no netlist when $HOME/.xschem is missing
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
+	@mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist $<
+	@test -s $@
+
+# GENERATED SOURCES
+# Types every generated file out again; CI fails if the committed copy differs.
+generated:
+	@for script in $(GENERATORS); do tclsh $$script || exit 1; done
+	@git diff --exit-code --stat -- cells netlist benches || \
+		{ echo "generated files differ from their generators"; exit 1; }
+
+include rtl/Makefile.inc
+
+# TESTS
+test: all
+	tclsh tests/all.tcl
+
+# The whole-circuit read at the typical corner
+whole: all
+	signoff sim $(CONFIG) whole --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: generated test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at the 64-cycle timeout
+* Pixel 89 (row 5, column 9) carries 100 pA. At t_change the tester disables both selects and lowers the
+* timeout, which restarts the running measurement; only the DONE after that change is judged for condition 1.
+
+.include $ROOT/benches/detectors.spice
+.include $ROOT/netlist/switch_array.spice
+.include $ROOT/netlist/birch_sieve.spice
+.include $ROOT/benches/instances.spice
+.include $ROOT/benches/logic.spice
+
+.param selected_pixel=89 detector_current=100p neighbour_current=100p
+.param t_change=260u t_stop=350u edge=5n conditions=2
+.param step=5 trim=8
+.csparam half = {vdd / 2}
+.csparam change_time = {t_change}
+.csparam stop_time = {t_stop}
+.csparam both_conditions = {conditions}
+.csparam commanded = {0.40 + 0.05 * step}
+.csparam cf_nominal = {48e-15 + 1.6e-15 * trim}
+
+* SUPPLIES AND REFERENCES
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vref VREF_SOURCE 0 1.0
+rref VREF_SOURCE VREF 10
+iref 0 IREF 1u
+vth VTH_SOURCE 0 {0.70 + 0.05 * step}
+rth VTH_SOURCE VTH 1k
+
+* CLOCK: 1 MHz, 2 ns edges, from a 50 Ohm source
+vclk CLK_SOURCE 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk CLK_SOURCE CLK 50
+
+* PINS through 1 kOhm with 5 ns edges
+.include $ROOT/benches/whole_pins.spice
+
+.control
+set num_threads=1
+save v(M_DONE) v(M_TIMED_OUT) v(M_COND1) v(M_COND0)
++ v(M_COUNT15) v(M_COUNT14) v(M_COUNT13) v(M_COUNT12) v(M_COUNT11) v(M_COUNT10) v(M_COUNT9) v(M_COUNT8)
++ v(M_COUNT7) v(M_COUNT6) v(M_COUNT5) v(M_COUNT4) v(M_COUNT3) v(M_COUNT2) v(M_COUNT1) v(M_COUNT0)
++ v(xdut.OUT) v(VTH) v(xdut.RST) v(xdut.BUS) v(xdut.VSTEP) i(vdd)
++ v(xdut.COL0) v(xdut.COL1) v(xdut.COL2) v(xdut.COL3) v(xdut.COL4) v(xdut.COL5) v(xdut.COL6) v(xdut.COL7)
++ v(xdut.COL8) v(xdut.COL9) v(xdut.COL10) v(xdut.COL11) v(xdut.COL12) v(xdut.COL13) v(xdut.COL14) v(xdut.COL15)
++ @m.xdut.xarray.xcol0.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol1.xmc.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarray.xcol2.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol3.xmc.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarray.xcol4.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol5.xmc.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarray.xcol6.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol7.xmc.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarray.xcol8.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol9.xmc.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarray.xcol10.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol11.xmc.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarray.xcol12.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol13.xmc.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xarray.xcol14.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol15.xmc.msky130_fd_pr__nfet_01v8[id]
+* KLU and the analog truncation tolerance for the XSPICE bridges cut the run to a third;
+* every logic edge is a breakpoint, so the digital timing is kept.
+option klu
+option xtrtol=7
+tran 1u $&stop_time 0 1u
+
+* CONDITION 4
+* the first reset release after start-up opens the condition-4 integration
+meas tran t_open4 when v(xdut.RST)=half fall=1
+meas tran t_cross4 when v(xdut.OUT)=v(VTH) rise=1 from=$&t_open4
+meas tran t_done4 when v(M_DONE)=half rise=1
+let t_read4 = t_done4 + 0.5u
+let count4 = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran level4_$bit find v(M_COUNT$bit) at=$&t_read4
+  let count4 = count4 + weight * (level4_$bit gt half)
+  let weight = weight * 2
+end
+meas tran cond4_high find v(M_COND1) at=$&t_read4
+meas tran cond4_low find v(M_COND0) at=$&t_read4
+let cond4 = 2 * (cond4_high gt half) + (cond4_low gt half)
+
+* current that the array delivers to BUS: the drain currents of every column switch
+let ibus = @m.xdut.xarray.xcol0.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol1.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol2.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol3.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol4.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol5.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol6.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol7.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol8.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol9.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol10.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol11.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol12.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol13.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol14.xmc.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus + @m.xdut.xarray.xcol15.xmc.msky130_fd_pr__nfet_01v8[id]
+meas tran array_current avg ibus from=$&t_open4 to=$&t_cross4
+let read_current = cf_nominal * 0.3 / (count4 * 1u)
+let read_error_pct = abs(read_current / array_current - 1) * 100
+if cond4 ne 3
+  echo condition 4 result carries COND $&cond4
+  let read_error_pct = 100
+end
+
+* supply current over the condition-4 integration
+let supply = -i(vdd)
+meas tran supply_mean avg supply from=$&t_open4 to=$&t_cross4
+
+* CONDITION 1 and the column lines, skipped when only condition 4 is read (trim search)
+if both_conditions eq 2
+  meas tran t_done1 when v(M_DONE)=half rise=1 td=$&change_time
+  let t_read1 = t_done1 + 0.5u
+  let count1 = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran level1_$bit find v(M_COUNT$bit) at=$&t_read1
+    let count1 = count1 + weight * (level1_$bit gt half)
+    let weight = weight * 2
+  end
+  meas tran cond1_high find v(M_COND1) at=$&t_read1
+  meas tran cond1_low find v(M_COND0) at=$&t_read1
+  meas tran flag1 find v(M_TIMED_OUT) at=$&t_read1
+  let cond1 = 2 * (cond1_high gt half) + (cond1_low gt half)
+  let timeout_flag = (flag1 gt half) * (cond1 eq 0) * (count1 eq 64)
+
+  * COLUMN LINES at the end of each reset
+  meas tran t_open1 when v(xdut.RST)=half fall=1 td=$&change_time
+  let float_worst = 0
+  foreach reset 4 1
+    let t_end = t_open$reset - 50n
+    foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      meas tran line_$reset$column find v(xdut.COL$column) at=$&t_end
+      let deviation = abs(line_$reset$column - commanded) * 1000
+      if deviation gt float_worst
+        let float_worst = deviation
+      end
+    end
+  end
+end
+
+echo count4 = $&count4
+echo cond4 = $&cond4
+let array_current_pa = array_current * 1e12
+let read_current_pa = read_current * 1e12
+let supply_ua = supply_mean * 1e6
+echo array_current_pa = $&array_current_pa
+echo read_current_pa = $&read_current_pa
+echo read_error_pct = $&read_error_pct
+echo supply_ua = $&supply_ua
+if both_conditions eq 2
+  echo count1 = $&count1
+  echo cond1 = $&cond1
+  echo timeout_flag = $&timeout_flag
+  echo column_float_mv = $&float_worst
+end
+.endc
+.end
