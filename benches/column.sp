@@ -22,7 +22,8 @@ vclk CLK 0 0
 
 * SELECTS: row 5, column 9
 .include $ROOT/benches/column_selects.spice
-vrst RST_L 0 {reset * vdd}
+* The reset opens at 2 us only when reset = 0, so every operating point is taken in reset.
+vrst RST_L 0 pwl(0 {vdd} 2u {vdd} {2u + 5n} {reset * vdd})
 
 * Neighbour on the selected row (row 5, column 10) shorted to DETCOM when short = 1.
 rshort PIX90 DETCOM {short ? 1 : 1e15}
@@ -56,7 +57,7 @@ op
 let short_bias = abs(v(PIX89) - v(DETCOM) - 0.25) * 1000
 alterparam short = 0
 
-* short integration at step 5
+* short integration at step 5, from a reset that opens at 2 us
 alterparam reset = 0
 reset
 tran 0.1u 20u

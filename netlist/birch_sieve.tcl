@@ -47,7 +47,9 @@ foreach {from to count} [list ROWSEL_L ROW $size COLSEL_L COLSEL $size CLAMPSEL_
     }
 }
 append text "xdrive_rst RST_L VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2\n"
-append text "xclock_cmp CLK VSS VSS VDD VDD CLK_CMP sky130_fd_sc_hd__clkbuf_2\n"
+append text "* The comparator evaluates on the falling clock edge, so its decision has settled for half a\n"
+append text "* cycle when the logic samples CMP on the rising edge.\n"
+append text "xclock_cmp CLK VSS VSS VDD VDD CLK_CMP sky130_fd_sc_hd__clkinv_2\n"
 append text "xclock_logic CLK VSS VSS VDD VDD CLK_L sky130_fd_sc_hd__clkbuf_2\n"
 append text "xdecision DECISION VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_1\n\n"
 

@@ -101,8 +101,9 @@ module sequencer (
       cycles <= cycles + 16'd1;
 
   // RESULT
-  // A hit at edge n after the reset opened was decided by the comparator at
-  // edge n-1, so the counter value before the increment is the count. The
+  // A hit at edge n after the reset opened was decided by the comparator on
+  // the falling edge before it, after n - 1/2 cycles of integration, so the
+  // counter value before the increment (n - 1) is the count. The
   // result is published one edge after the finish, because a pin change
   // sampled at the finishing edge must still withdraw it.
   always_ff @(posedge clk or negedge rst_n)
