@@ -16,6 +16,7 @@ Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at
 .csparam stop_time = {t_stop}
 .csparam both_conditions = {conditions}
 .csparam commanded = {0.40 + 0.05 * step}
+.csparam detector_current = {detector_current}
 .csparam cf_nominal = {48e-15 + 1.6e-15 * trim}
 
 * SUPPLIES AND REFERENCES
@@ -42,18 +43,23 @@ save v(M_DONE) v(M_TIMED_OUT) v(M_COND1) v(M_COND0)
 + v(xdut.OUT) v(VTH) v(xdut.RST) v(xdut.BUS) v(xdut.VSTEP) i(vdd)
 + v(xdut.COL0) v(xdut.COL1) v(xdut.COL2) v(xdut.COL3) v(xdut.COL4) v(xdut.COL5) v(xdut.COL6) v(xdut.COL7)
 + v(xdut.COL8) v(xdut.COL9) v(xdut.COL10) v(xdut.COL11) v(xdut.COL12) v(xdut.COL13) v(xdut.COL14) v(xdut.COL15)
-+ @m.xdut.xarray.xcol0.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol1.xmc.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarray.xcol2.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol3.xmc.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarray.xcol4.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol5.xmc.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarray.xcol6.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol7.xmc.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarray.xcol8.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol9.xmc.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarray.xcol10.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol11.xmc.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarray.xcol12.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol13.xmc.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xarray.xcol14.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol15.xmc.msky130_fd_pr__nfet_01v8[id]
+* Array currents for the reference, per device: the selected column's row, column and clamp switches,
+* and every column switch on BUS, with their junctions; and the selected detector's diode.
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save @m.xdut.xarray.xcol{$column}.xmc.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol{$column}.xmc.msky130_fd_pr__nfet_01v8[ibd]
+end
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save @m.xdut.xarray.xcol9.xmr{$row}.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol9.xmr{$row}.msky130_fd_pr__nfet_01v8[ibd]
+end
+save @m.xdut.xarray.xcol9.xmc.msky130_fd_pr__nfet_01v8[ibs] v(xdut.xarray.xcol9.CLAMP1)
+save @m.xdut.xarray.xcol9.xmks.msky130_fd_pr__nfet_01v8[id] @m.xdut.xarray.xcol9.xmks.msky130_fd_pr__nfet_01v8[ibd]
+save @d.xdetectors.d89[id] @d.xdetectors.d89[capcur]
 * KLU and the analog truncation tolerance for the XSPICE bridges cut the run to a third;
-* every logic edge is a breakpoint, so the digital timing is kept.
+* every logic edge is a breakpoint, so the digital timing is kept. Gear integration: with the
+* trapezoidal rule and that tolerance, a 7.5 ns step across the latch regeneration decided it wrongly.
 option klu
 option xtrtol=7
+option method=gear
 tran 1u $&stop_time 0 1u
 
 * CONDITION 4
@@ -73,23 +79,32 @@ meas tran cond4_high find v(M_COND1) at=$&t_read4
 meas tran cond4_low find v(M_COND0) at=$&t_read4
 let cond4 = 2 * (cond4_high gt half) + (cond4_low gt half)
 
-* current that the array delivers to BUS: the drain currents of every column switch
-let ibus = @m.xdut.xarray.xcol0.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol1.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol2.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol3.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol4.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol5.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol6.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol7.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol8.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol9.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol10.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol11.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol12.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol13.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol14.xmc.msky130_fd_pr__nfet_01v8[id]
-let ibus = ibus + @m.xdut.xarray.xcol15.xmc.msky130_fd_pr__nfet_01v8[id]
+* CURRENT THE ARRAY DELIVERS TO BUS
+* ngspice reports a BSIM4 drain current as |Ids| once the device runs reversed, and the selected
+* column switch reverses twice a cycle as BUS moves by tens of microvolts at the clock edges, so its
+* drain current averages high. The draw is summed instead from the selected detector (its source and
+* the static part of its diode current) and every leakage path of the array, each leakage with its
+* direction taken from its terminal voltages. Both switches of the selected path then carry no term.
+let ibus = detector_current - (@d.xdetectors.d89[id] - @d.xdetectors.d89[capcur])
+foreach row 0 1 2 3 4 6 7 8 9 10 11 12 13 14 15
+  let ibus = ibus + @m.xdut.xarray.xcol9.xmr{$row}.msky130_fd_pr__nfet_01v8[id]
+end
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let ibus = ibus - @m.xdut.xarray.xcol9.xmr{$row}.msky130_fd_pr__nfet_01v8[ibd]
+end
+let ibus = ibus - @m.xdut.xarray.xcol9.xmc.msky130_fd_pr__nfet_01v8[ibs]
+let clamp_drop = v(xdut.COL9) - v(xdut.xarray.xcol9.CLAMP1)
+let clamp_direction = (clamp_drop gt 0) - (clamp_drop lt 0)
+let ibus = ibus + clamp_direction * @m.xdut.xarray.xcol9.xmks.msky130_fd_pr__nfet_01v8[id]
+let ibus = ibus - @m.xdut.xarray.xcol9.xmks.msky130_fd_pr__nfet_01v8[ibd]
+foreach column 0 1 2 3 4 5 6 7 8 10 11 12 13 14 15
+  let drop = v(xdut.BUS) - v(xdut.COL$column)
+  let direction = (drop gt 0) - (drop lt 0)
+  let ibus = ibus + direction * @m.xdut.xarray.xcol{$column}.xmc.msky130_fd_pr__nfet_01v8[id]
+end
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let ibus = ibus - @m.xdut.xarray.xcol{$column}.xmc.msky130_fd_pr__nfet_01v8[ibd]
+end
 meas tran array_current avg ibus from=$&t_open4 to=$&t_cross4
 let read_current = cf_nominal * 0.3 / (count4 * 1u)
 let read_error_pct = abs(read_current / array_current - 1) * 100

@@ -29,7 +29,7 @@ Where the run is not built yet, the entry says "open" and the item stands in sig
      - serious
      - None possible within the kit's MIM spread. The row stays at 12%, is attempted with the large-plate
        array, and is reported out of reach with its best figure after three recorded attempts.
-     - read_250mV_typical_code at ss and ff; attempts recorded under doc/attempts/.
+     - read_250mV_typical_code at ss and ff; the three attempts are open.
    * - R3
      - ngspice's default gmin of 1e-12 S puts 0.65 pA across every junction at 0.65 V, about 11 pA on BUS.
      - serious
@@ -50,7 +50,8 @@ Where the run is not built yet, the entry says "open" and the item stands in sig
        70 C and floating pixels sit at the wrong level.
      - serious
      - Bench detectors have IS 10 fA, XTI 0 and EG 0. Read errors are taken against the current that the
-       array delivers to BUS, from the column switches' drain currents.
+       array delivers to BUS, summed from the selected detector and every leakage path of the array.
+       The column switches' own drain currents can't be averaged in a transient (design notes).
      - whole and column benches at every corner; the agree bench is open.
    * - R6
      - The selected pixel floats at a level set by its own current in condition 2, so its row switch
@@ -89,8 +90,9 @@ Where the run is not built yet, the entry says "open" and the item stands in sig
    * - R12
      - 60 column runs of 1 ms each would outweigh the whole-circuit runs.
      - minor
-     - Operating points per step and a 20 us integration at step 5.
-     - column bench time in the CI log.
+     - Operating points per step and a 10 us integration at step 5, on the analog core with static gate
+       levels.
+     - column bench: one run took 6.9 s of CPU at tt; CI logs each run.
    * - S1
      - The stability bench fixed Cf but not the array state. Conditions 1 and 3 leave about 0.3 pF on BUS,
        which raises the reset crossover while the OTA's inner poles stay put.
