@@ -2,15 +2,7 @@
 # Types out benches/array_instance.spice: the switch array with every row and column switch off and every
 # clamp on, and the bench detectors. Run from the project root: tclsh benches/array_instance.tcl
 
-proc wrap {words} {
-    set text ""
-    set line "+"
-    foreach word $words {
-        if {[string length $line] > 100} {append text "$line\n"; set line "+"}
-        append line " $word"
-    }
-    return "$text$line\n"
-}
+source [file join [file dirname [info script]] .. netlist words.tcl]
 set off {}
 set on {}
 set pixels {}

@@ -7,15 +7,7 @@ proc bits {prefix high} {
     for {set i $high} {$i >= 0} {incr i -1} {lappend out $prefix$i}
     return $out
 }
-proc wrap {words} {
-    set text ""
-    set line "+"
-    foreach word $words {
-        if {[string length $line] > 100} {append text "$line\n"; set line "+"}
-        append line " $word"
-    }
-    return "$text$line\n"
-}
+source [file join [file dirname [info script]] .. netlist words.tcl]
 
 # Bench pins, in the order of the wrapper's input vector (highest bit of each bus first)
 set pins [concat CLK_L P_RST_N [bits P_ROW 3] [bits P_COL 3] P_ROW_DIS P_COL_DIS [bits P_STEP 2] \

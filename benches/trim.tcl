@@ -104,7 +104,7 @@ proc read_all {reads} {
     }
     if {$names eq ""} {return {}}
     append script "wait\n"
-    exec sh -c "cd [list $run_dir] && $script"
+    exec sh -c "cd '$run_dir' || exit 1\n$script"
     set results {}
     foreach {code step} $reads name $names {
         set result [figures $name]

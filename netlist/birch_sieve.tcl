@@ -3,20 +3,7 @@
 # Run from the project root: tclsh netlist/birch_sieve.tcl
 
 set size 16
-proc names {prefix count} {
-    set out {}
-    for {set i 0} {$i < $count} {incr i} {lappend out $prefix$i}
-    return $out
-}
-proc wrap {words} {
-    set text ""
-    set line "+"
-    foreach word $words {
-        if {[string length $line] > 100} {append text "$line\n"; set line "+"}
-        append line " $word"
-    }
-    return "$text$line\n"
-}
+source [file join [file dirname [info script]] .. netlist words.tcl]
 
 # Logic-side nets end in _L and carry the logic's levels into the drivers.
 set logic_inputs [concat [names ROWSEL_L $size] [names COLSEL_L $size] [names CLAMPSEL_L $size] \

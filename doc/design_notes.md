@@ -47,8 +47,8 @@ trapezoidal rule and `xtrtol=7`, the simulator took a 7.5 ns step across the lat
 The comparator now runs from CLK through a kit clock inverter, so it evaluates on the falling edge and
 its decision has settled for half a cycle when the logic samples it. The whole-circuit deck integrates
 with Gear's method, which follows the regeneration. The run then counts 181 at tt, close to the 180
-expected for 62 fF, 0.3 V and 100 pA. Gear costs about 10 minutes of CPU for the 350 us deck against
-6.5 with the trapezoidal rule.
+expected for 62 fF, 0.3 V and 100 pA. The 350 us deck takes about 7 minutes of CPU with Gear's
+method, against 6 with the trapezoidal rule.
 
 ## The column switches' drain currents could not be averaged
 
