@@ -36,7 +36,7 @@ sources. Every figure comes from the schematic (no layout is extracted yet). Cor
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Condition-4 current for 100 pA at 50 mV after production trim, error | at most 4% | TRIM_50 | tt | TRIM_STATUS |
+| Condition-4 current for 100 pA at 50 mV after production trim, error | at most 4% | 0.56% | tt | met |
 | Condition-4 current for 100 pA at 250 mV, typical trim code, error, typical corner | at most 12% | 0.71% | tt | met |
 | Condition-4 current for 100 pA at 250 mV, typical trim code, error | at most 12% | 23.8% | ff (ss 16.4%) | missed, pending |
 | Condition 1 at the shortest timeout raises the timeout flag | at least 1 | 1 | every corner | met |

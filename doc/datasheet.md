@@ -65,7 +65,8 @@ run at the 32768-cycle timeout and a read takes at least 98 ms a detector and st
 |---|---|---|---|---|---|
 | Count for 100 pA | 250 mV, TRIM 8 | 181 | | | cycles |
 | Read error at 100 pA | 250 mV, TRIM 8, against the current delivered to BUS | 0.71 | 16.4 | 23.8 | % |
-| Read error after trim | 50 mV, trimmed code and residual gain | TRIM_50 | | | % |
+| Production trim code | 100 pA, 250 mV, count nearest 180 | 8 (181 cycles, residual gain 0.993) | | | |
+| Read error after trim | 50 mV, trimmed code and residual gain | 0.56 | | | % |
 | Column node from the ideal tap | 100 pA, worst of 20 mismatch samples | 5.20 | 5.19 | 5.21 | mV |
 | Detector bias from the step | 100 pA, worst of 20 mismatch samples | 5.14 | 5.19 | 5.12 | mV |
 | Column lines from their level | end of each reset, worst line | 0.33 | 0.47 | 0.32 | mV |
@@ -90,7 +91,7 @@ estimate will come from .noise on the integrator in each phase.
 ![Whole-circuit read](plots/whole_read.png)
 
 The whole circuit at tt reading 100 pA at 250 mV with TRIM 8. OUT rises from the step level after the
-reset release until it crosses VTH, and DONE follows two cycles later.
+reset release until it crosses VTH, DONE follows within two cycles, and the next measurement starts.
 
 ![Loop gain](plots/loop_gain.png)
 
