@@ -29,10 +29,10 @@ in [doc/design_notes.md](doc/design_notes.md), and the review of the plan in
 
 ## Results
 
-From `signoff run signoff/birch_sieve.toml` on commit 400aa0d (the sign-off run of 2026-12-24), except
-the trimmed 50 mV row, which is from `signoff sim signoff/birch_sieve.toml trim --corner tt` on the same
-sources. Every figure comes from the schematic (no layout is extracted yet). Corners are tt (1.8 V,
-27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
+From the CI run of commit be3597f on a clean clone (`bash .ci/run`, 2026-12-24, SIGNOFF OPEN in 21
+minutes on 8 cores), taken from its build/signoff/birch_sieve/spec/table.md. Every figure comes from
+the schematic (no layout is extracted yet). Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff
+(1.98 V, 70 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The tests and the full sign-off, as CI runs them:
 
 `make check` types every generated netlist out again and compares it with the committed copy, runs the
 tcltest suite under tests/, and then runs `signoff run signoff/birch_sieve.toml`. CI (`.ci/run`) calls
-it after checking the tools. The sign-off takes about 25 minutes on 8 cores, most of it in the
+it after checking the tools. The sign-off took 21 minutes on 8 cores in that run, most of it in the
 whole-circuit runs and the trim search.
 
 ## Layout of the repository
