@@ -83,8 +83,10 @@ let cond4 = 2 * (cond4_high gt half) + (cond4_low gt half)
 * ngspice reports a BSIM4 drain current as |Ids| once the device runs reversed, and the selected
 * column switch reverses twice a cycle as BUS moves by tens of microvolts at the clock edges, so its
 * drain current averages high. The draw is summed instead from the selected detector (its source and
-* the static part of its diode current) and every leakage path of the array, each leakage with its
-* direction taken from its terminal voltages. Both switches of the selected path then carry no term.
+* the static part of its diode current) and every leakage path of the array. The off row switches run
+* forward, from the column to floating pixels 0.16 V to 0.27 V below DETCOM, so their drain currents
+* keep their sign. The clamp switch and the off column switches sit at almost no drop, so theirs take
+* the sign of their terminal voltages. The channels of the selected path carry no term.
 let ibus = detector_current - (@d.xdetectors.d89[id] - @d.xdetectors.d89[capcur])
 foreach row 0 1 2 3 4 6 7 8 9 10 11 12 13 14 15
   let ibus = ibus + @m.xdut.xarray.xcol9.xmr{$row}.msky130_fd_pr__nfet_01v8[id]
