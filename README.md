@@ -29,7 +29,7 @@ in [doc/design_notes.md](doc/design_notes.md), and the review of the plan in
 
 ## Results
 
-From the CI run of commit be3597f on a clean clone (`bash .ci/run`, 2026-12-24, SIGNOFF OPEN in 21
+From the CI run of commit db8d4d5 on a clean clone (`bash .ci/run`, 2026-12-24, SIGNOFF OPEN in 19
 minutes on 8 cores), taken from its build/signoff/birch_sieve/spec/table.md. Every figure comes from
 the schematic (no layout is extracted yet). Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff
 (1.98 V, 70 C).
@@ -75,7 +75,7 @@ The tests and the full sign-off, as CI runs them:
 
 `make check` types every generated netlist out again and compares it with the committed copy, runs the
 tcltest suite under tests/, and then runs `signoff run signoff/birch_sieve.toml`. CI (`.ci/run`) calls
-it after checking the tools. The sign-off took 21 minutes on 8 cores in that run, most of it in the
+it after checking the tools. The sign-off took 19 minutes on 8 cores in that run, most of it in the
 whole-circuit runs and the trim search.
 
 ## Layout of the repository

@@ -6,8 +6,9 @@ macro on a single 1.62 V to 1.98 V supply, for 0 C to 70 C. A read is a count of
 integrator to rise 0.3 V, and four reads with the selects disabled in turn let the test software remove
 the leakage of the switch array.
 
-Figures below are from the sign-off run named in the README's results table, simulated on the
-schematic with the kit's models. No layout has been drawn yet, so no figure is from an extracted
+Figures below are from the CI run of commit db8d4d5 (2026-12-24), the run named in the README's
+results table, simulated on the schematic with the kit's models. The count, trim code and residual
+gain are from that run's whole and trim logs. No layout has been drawn yet, so no figure is from an extracted
 netlist, and the macro's area is not known yet.
 
 ## Operation
@@ -98,7 +99,8 @@ reset release until it crosses VTH, DONE follows within two cycles, and the next
 Loop gain of the integrator at TRIM 15 and tt, in reset and while integrating, with the array in
 condition 1 (lightest bus) and condition 4.
 
-Both plots are made by `python3 doc/plots/plots.py` from the tt decks of a sign-off run.
+Both plots were made by `python3 doc/plots/plots.py` from the tt decks of `signoff run` on commit
+400aa0d, whose whole and stability decks simulate the same circuit as the run above.
 
 ## Test software
 
