@@ -4,6 +4,7 @@ Birch-sieve column node and detector bias at 100 pA, steps 1 to 5
 
 .include $ROOT/benches/detectors.spice
 .include $ROOT/netlist/switch_array.spice
+.include $ROOT/netlist/integrator_bus.spice
 
 .param selected_pixel=89 detector_current=100p neighbour_current=100p
 .param step=5

@@ -1,12 +1,15 @@
 Integrator ramp at 100 pA, trim code 8
 
+.include $ROOT/netlist/integrator_bus.spice
+
 * SUPPLIES AND REFERENCES
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VTAP TAP 0 0.65
 RTAP TAP VSTEP 10k
 VDETCOM DETCOM 0 0.40
-IBIAS IBIAS 0 1u
+IREF 0 IREF 1u
+XMIRROR IREF IBIAS VSS bias_mirror
 
 * CONTROLS
 * Reset is held from the operating point and released at 16 us with a 0.5 ns edge.
@@ -19,7 +22,7 @@ RCLOCK CLOCK_DRIVE CLOCK 2k
 VTHRESHOLD THRESHOLD 0 0.95
 
 * DEVICE UNDER TEST
-XDUT BUS VSTEP OUT RST TRIM_HIGH TRIM_LOW TRIM_LOW TRIM_LOW IBIAS VDD VSS integrator
+XDUT BUS VSTEP OUT RST TRIM_HIGH TRIM_LOW TRIM_LOW TRIM_LOW IBIAS VDD VSS integrator_bus
 
 * LOADS
 * One selected column (0.35 pF) with its detector stands in for the switch array on the bus.

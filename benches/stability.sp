@@ -21,12 +21,12 @@ VDETCOM DETCOM 0 0.40
 VTAP TAP VSS {step}
 RTAP TAP VSTEP 10k
 VTHRESHOLD THRESHOLD VSS {step + 0.3}
-XOTA VSTEP INN OUT IBIAS VDD VSS ota
-XTRIM BUS OUT RST HIGH HIGH HIGH HIGH VSTEP VDD VSS trim_array
-XRESET BUS OUT RST VSS reset_switch
+* The loop is broken between the drawn cell's two ports, the OTA's inverting input and BUS.
+XINTEGRATOR BUS INN VSTEP OUT RST HIGH HIGH HIGH HIGH IBIAS VDD VSS integrator
 VINJECT INN BUS dc 0 ac 0
 IINJECT VSS INN dc 0 ac 0
-IBIAS IBIAS VSS 1u
+IREF VSS IREF 1u
+XMIRROR IREF IBIAS VSS bias_mirror
 XCOMPARATOR OUT THRESHOLD HIGH DECISION VDD VSS comparator
 .ends
 

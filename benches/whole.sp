@@ -4,6 +4,7 @@ Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at
 
 .include $ROOT/benches/detectors.spice
 .include $ROOT/netlist/switch_array.spice
+.include $ROOT/netlist/integrator_bus.spice
 .include $ROOT/netlist/birch_sieve.spice
 .include $ROOT/benches/instances.spice
 .include $ROOT/benches/logic.spice
@@ -17,7 +18,7 @@ Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at
 .csparam both_conditions = {conditions}
 .csparam commanded = {0.40 + 0.05 * step}
 .csparam detector_current = {detector_current}
-.csparam cf_nominal = {48e-15 + 1.6e-15 * trim}
+.csparam cf_nominal = {50e-15 + 1.85e-15 * trim}
 
 * SUPPLIES AND REFERENCES
 vdd VDD 0 {vdd}

@@ -7,42 +7,45 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -160 100 -160 {}
-L 4 -100 160 100 160 {}
-L 4 -100 -160 -100 160 {}
-L 4 100 -160 100 160 {}
-B 5 -122.5 -122.5 -117.5 -117.5 {name=BUS dir=inout}
-L 4 -120 -120 -100 -120 {}
-T {BUS} -95 -126 0 0 0.15 0.15 {}
-B 5 -122.5 -82.5 -117.5 -77.5 {name=VSTEP dir=in}
-L 4 -120 -80 -100 -80 {}
-T {VSTEP} -95 -86 0 0 0.15 0.15 {}
-B 5 117.5 -122.5 122.5 -117.5 {name=OUT dir=out}
-L 4 120 -120 100 -120 {}
-T {OUT} 95 -126 0 1 0.15 0.15 {}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=RST dir=in}
-L 4 -120 -40 -100 -40 {}
-T {RST} -95 -46 0 0 0.15 0.15 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=TRIM3 dir=in}
-L 4 -120 0 -100 0 {}
-T {TRIM3} -95 -6 0 0 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=TRIM2 dir=in}
-L 4 -120 40 -100 40 {}
-T {TRIM2} -95 34 0 0 0.15 0.15 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=TRIM1 dir=in}
-L 4 -120 80 -100 80 {}
-T {TRIM1} -95 74 0 0 0.15 0.15 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=TRIM0 dir=in}
-L 4 -120 120 -100 120 {}
-T {TRIM0} -95 114 0 0 0.15 0.15 {}
-B 5 -62.5 177.5 -57.5 182.5 {name=IBIAS dir=inout}
-L 4 -60 180 -60 160 {}
-T {IBIAS} -64 145 0 0 0.15 0.15 {}
-B 5 -62.5 -182.5 -57.5 -177.5 {name=VDD dir=inout}
-L 4 -60 -180 -60 -160 {}
-T {VDD} -64 -155 0 0 0.15 0.15 {}
-B 5 -22.5 177.5 -17.5 182.5 {name=VSS dir=inout}
-L 4 -20 180 -20 160 {}
-T {VSS} -24 145 0 0 0.15 0.15 {}
+L 4 -100 -180 100 -180 {}
+L 4 -100 180 100 180 {}
+L 4 -100 -180 -100 180 {}
+L 4 100 -180 100 180 {}
+B 5 -122.5 -142.5 -117.5 -137.5 {name=BUS dir=inout}
+L 4 -120 -140 -100 -140 {}
+T {BUS} -95 -146 0 0 0.15 0.15 {}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=INN dir=inout}
+L 4 -120 -100 -100 -100 {}
+T {INN} -95 -106 0 0 0.15 0.15 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=VSTEP dir=in}
+L 4 -120 -60 -100 -60 {}
+T {VSTEP} -95 -66 0 0 0.15 0.15 {}
+B 5 117.5 -142.5 122.5 -137.5 {name=OUT dir=out}
+L 4 120 -140 100 -140 {}
+T {OUT} 95 -146 0 1 0.15 0.15 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=RST dir=in}
+L 4 -120 -20 -100 -20 {}
+T {RST} -95 -26 0 0 0.15 0.15 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=TRIM3 dir=in}
+L 4 -120 20 -100 20 {}
+T {TRIM3} -95 14 0 0 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=TRIM2 dir=in}
+L 4 -120 60 -100 60 {}
+T {TRIM2} -95 54 0 0 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=TRIM1 dir=in}
+L 4 -120 100 -100 100 {}
+T {TRIM1} -95 94 0 0 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=TRIM0 dir=in}
+L 4 -120 140 -100 140 {}
+T {TRIM0} -95 134 0 0 0.15 0.15 {}
+B 5 -62.5 197.5 -57.5 202.5 {name=IBIAS dir=inout}
+L 4 -60 200 -60 180 {}
+T {IBIAS} -64 165 0 0 0.15 0.15 {}
+B 5 -62.5 -202.5 -57.5 -197.5 {name=VDD dir=inout}
+L 4 -60 -200 -60 -180 {}
+T {VDD} -64 -175 0 0 0.15 0.15 {}
+B 5 -22.5 197.5 -17.5 202.5 {name=VSS dir=inout}
+L 4 -20 200 -20 180 {}
+T {VSS} -24 165 0 0 0.15 0.15 {}
 T {@symname} -40 -8 0 0 0.2 0.2 {}
 T {@name} -40 10 0 0 0.2 0.2 {}

@@ -113,6 +113,7 @@ sch_write cells/ota.sch $sch
 
 # TRIM ARRAY
 # Plates are square and sized at nominal from C = 2.00 fF/um2 (w + 0.15)(l + 0.15).
+# Cf = 50 fF + 1.85 fF x TRIM at nominal.
 set trim_pins [symbol cells/trim_array.sym 400 120 {
     {TOP inout left} {BOT inout left} {RST in bottom} {TRIM3 in bottom} {TRIM2 in bottom} {TRIM1 in bottom}
     {TRIM0 in bottom} {VREFB inout bottom} {VDD inout top} {VSS inout bottom}}]
@@ -122,19 +123,25 @@ append sch [sch_ports [list iopin {TOP BOT} ipin {RST TRIM3 TRIM2 TRIM1 TRIM0} i
 
 # FIXED PART
 append sch [sch_note -200 -420 "FIXED PART"]
-append sch [mim C0 -200 -300 TOP BOT 3.365 "two large plates, sized so code 15 reaches 60 fF at ff"]
-append sch [mim C1 100 -300 TOP BOT 3.365 "matches C0"]
+append sch [mim C0 -200 -300 TOP BOT 4.85 "one 50 fF plate, the least perimeter, so the least spread over the cap corners"]
 
 # BINARY BITS
+# Every bit is built from equal 3.7 fF unit plates, so bit weights hold at every cap corner. The layout
+# places the nine units on a common centroid (bit 3 at the corners, bit 2 above and below, bit 0 left
+# and right, bit 1 in the middle) inside a ring of dummy plates.
 append sch [sch_note 400 -420 "BINARY BITS"]
-append sch [mim C3A 500 -300 TOP PLATE3 1.64 "bit 3, two 6.4 fF plates"]
-append sch [mim C3B 900 -300 TOP PLATE3 1.64 "matches C3A"]
-append sch [mim C2A 1300 -300 TOP PLATE2 1.115 "bit 2, two 3.2 fF plates"]
-append sch [mim C2B 1700 -300 TOP PLATE2 1.115 "matches C2A"]
-append sch [mim C1A 2100 -300 TOP PLATE1 1.115 "bit 1, one 3.2 fF plate"]
-append sch [mim C0A 2500 -300 TOP MIDDLE 1.15 "bit 0, two units in series, each a little over 3.2 fF for the switch junction"]
-append sch [mim C0B 2500 -150 MIDDLE PLATE0 1.15 "matches C0A"]
-append sch [mos $n MMID 3100 -200 MIDDLE RST TOP VSS 0.42 0.15 1 "resets the series node with TOP, minimum size for least charge"]
+set units {3 {C3A C3B C3C C3D} 2 {C2A C2B} 1 {C1A}}
+set x 500
+foreach {bit names} $units {
+    foreach name $names {
+        set note [expr {$name eq "C3A" ? "unit plate, 3.7 fF, sized for code 15 to reach the trim target at ff" : ""}]
+        append sch [mim $name $x -300 TOP PLATE$bit 1.21 $note]
+        incr x 400
+    }
+}
+append sch [mim C0A $x -300 TOP MIDDLE 1.21 "bit 0, two units in series"]
+append sch [mim C0B $x -150 MIDDLE PLATE0 1.21]
+append sch [mos $n MMID [expr {$x + 600}] -200 MIDDLE RST TOP VSS 0.42 0.15 1 "resets the series node with TOP, minimum size for least charge"]
 
 # BOTTOM PLATE SWITCHES
 append sch [sch_note -200 20 "BOTTOM PLATE SWITCHES"]
@@ -166,14 +173,14 @@ append sch [mos nfet_01v8_lvt M1 0 0 B G A VSS 0.42 0.15 1 "lvt keeps R on low a
 sch_write cells/reset_switch.sch $sch
 
 # INTEGRATOR
-symbol cells/integrator.sym 200 320 {
-    {BUS inout left} {VSTEP in left} {OUT out right} {RST in left} {TRIM3 in left} {TRIM2 in left}
+symbol cells/integrator.sym 200 360 {
+    {BUS inout left} {INN inout left} {VSTEP in left} {OUT out right} {RST in left} {TRIM3 in left} {TRIM2 in left}
     {TRIM1 in left} {TRIM0 in left} {IBIAS inout bottom} {VDD inout top} {VSS inout bottom}}
 
 set sch [sch_header]
-append sch [sch_ports [list iopin BUS ipin VSTEP opin OUT ipin {RST TRIM3 TRIM2 TRIM1 TRIM0} iopin {IBIAS VDD VSS}]]
+append sch [sch_ports [list iopin {BUS INN} ipin VSTEP opin OUT ipin {RST TRIM3 TRIM2 TRIM1 TRIM0} iopin {IBIAS VDD VSS}]]
 append sch [instance ota.sym xota 0 0 $ota_pins \
-    {INP VSTEP INN BUS OUT OUT IBIAS IBIAS VDD VDD VSS VSS}]
+    {INP VSTEP INN INN OUT OUT IBIAS IBIAS VDD VDD VSS VSS}]
 append sch [instance trim_array.sym xtrim 0 -400 $trim_pins \
     {TOP BUS BOT OUT RST RST TRIM3 TRIM3 TRIM2 TRIM2 TRIM1 TRIM1 TRIM0 TRIM0 VREFB VSTEP VDD VDD VSS VSS}]
 append sch [instance reset_switch.sym xreset 0 -700 $reset_pins {A BUS B OUT G RST VSS VSS}]

@@ -7,7 +7,7 @@ proc core_blocks {size} {
     append text "* BIAS\nxdac VREF [names STEPSEL 8] VSTEP VCLAMP DETCOM VDD VSS bias_dac\n"
     append text "xmirror IREF IBIAS VSS bias_mirror\n\n"
     append text "* INTEGRATOR AND COMPARATOR\n"
-    append text "xintegrator BUS VSTEP OUT RST TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VDD VSS integrator\n"
+    append text "xintegrator BUS VSTEP OUT RST TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VDD VSS integrator_bus\n"
     append text "xcomparator OUT VTH CLK_CMP DECISION VDD VSS comparator\n\n"
     return $text
 }
@@ -18,7 +18,7 @@ proc core_wire_loads {size} {
     foreach net [concat [names COLSEL $size] [names CLAMPSEL $size] [names STEPSEL 8]] {
         append text "cw_$net $net VSS 20f\n"
     }
-    append text "* Short local nets inside the integrator and comparator corner.\n"
+    append text "* Short nets between the integrator, the comparator and their drivers.\n"
     foreach {net value} {TRIM0 10f TRIM1 10f TRIM2 10f TRIM3 10f RST 10f VSTEP 30f OUT 10f CLK_CMP 10f} {
         append text "cw_$net $net VSS $value\n"
     }

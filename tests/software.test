@@ -25,16 +25,16 @@ proc record {cond count {timed_out 0}} {dict create cond $cond count $count time
 
 # COUNT TO CURRENT
 
-test count-nominal {182 counts at code 8 read 100.2 pA} -body {
-    near [birch_sieve::count_to_current 182 8] [expr {60.8e-15 * 0.3 / 182e-6 * 1e12}] 1e-9
+test count-nominal {195 counts at code 8 read 99.7 pA} -body {
+    near [birch_sieve::count_to_current 195 8] [expr {64.8e-15 * 0.3 / 195e-6 * 1e12}] 1e-9
 } -result 1
 
-test count-known {a count of 300 at code 0 is 48 pA} -body {
-    near [birch_sieve::count_to_current 300 0] 48.0 1e-9
+test count-known {a count of 300 at code 0 is 50 pA} -body {
+    near [birch_sieve::count_to_current 300 0] 50.0 1e-9
 } -result 1
 
 test count-residual {the residual gain scales the current} -body {
-    near [birch_sieve::count_to_current 300 0 1.05] 50.4 1e-9
+    near [birch_sieve::count_to_current 300 0 1.05] 52.5 1e-9
 } -result 1
 
 test count-inverse {twice the count is half the current} -body {
@@ -113,9 +113,9 @@ test records-read {four records at code 8 give the expected dark current} -body 
     list [near [dict get $result id] $expected 1e-9] [dict get $result flags]
 } -result {1 {1 0 1 0}}
 
-test records-bound {a timeout of 32768 at code 8 bounds the current at 0.557 pA} -body {
+test records-bound {a timeout of 32768 at code 8 bounds the current at 0.593 pA} -body {
     set reading [birch_sieve::condition_reading [record 1 32768 1] 1 8]
-    near [dict get $reading bound] [expr {60.8e-15 * 0.3 / 32768e-6 * 1e12}] 1e-9
+    near [dict get $reading bound] [expr {64.8e-15 * 0.3 / 32768e-6 * 1e12}] 1e-9
 } -result 1
 
 test records-wrong-cond {a record tagged with another condition fails} -body {
