@@ -1,18 +1,16 @@
 #!/usr/bin/env tclsh
-# Production trim on the whole circuit: a binary search over TRIM for the count nearest 180 at 100 pA and
-# 250 mV that also tries the other bracketing code and keeps the nearer, then a 50 mV read with that code
-# and its residual gain applied. Runs from the project root under signoff, which sets SIGNOFF_HEADER,
-# SIGNOFF_NETLIST and SIGNOFF_DIR.
-# A whole-circuit read takes minutes, so the codes that the search's next two steps could ask for are
-# read in parallel, one ngspice each. The search itself, and so its result, is the sequential one.
+# Production trim: a binary search over TRIM for the count nearest 180 at 100 pA and 250 mV that also
+# tries the other bracketing code and keeps the nearer, read on the short read-chain deck, then a
+# whole-circuit read at 50 mV with that code and its residual gain applied. Runs from the project root
+# under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR.
+# The codes that the search's next two steps could ask for are read in parallel, one ngspice each. The
+# search itself, and so its result, is the sequential one.
 
 set root [pwd]
 lappend auto_path [file join $root software]
 package require birch_sieve
 
 set target_count 180
-set swing 0.3
-set period 1e-6
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -24,10 +22,15 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set run_dir $env(SIGNOFF_DIR)
 
-# The whole-circuit deck, read for condition 4 only
-set file [open [file join $root benches whole.sp]]
-set whole [read $file]
-close $file
+# The read-chain deck for the search, the whole-circuit deck for the 50 mV read
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+set chain [slurp [file join $root benches read_chain.sp]]
+set whole [slurp [file join $root benches whole.sp]]
 
 # The deck's own includes are typed in, with $ROOT set, as signoff does for a plain deck
 proc expand {text} {
@@ -45,26 +48,33 @@ proc expand {text} {
     return [join $out \n]
 }
 
-# CONDITION-4 READS
-proc deck_name {code step} {
-    return "trim_code${code}_step$step"
+# DECKS
+proc deck_name {kind code step} {
+    return "${kind}_code${code}_step$step"
 }
 
-proc write_deck {code step} {
-    global header netlist run_dir whole
-    set name [deck_name $code $step]
-    set body [expand [join [lrange [split $whole \n] 1 end] \n]]
-    set body [regsub {\.param step=5 trim=8} $body ".param step=$step trim=$code"]
-    set body [regsub {t_stop=350u} $body {t_stop=260u}]
-    set body [regsub {conditions=2} $body {conditions=1}]
+proc write_deck {kind code step} {
+    global header netlist run_dir whole chain
+    set name [deck_name $kind $code $step]
+    if {$kind eq "chain"} {
+        set body [expand [join [lrange [split $chain \n] 1 end] \n]]
+        set body [regsub {\.param step=5 trim=8} $body ".param step=$step trim=$code"]
+        set title "Birch-sieve trim read on the read chain, code $code, step $step"
+    } else {
+        set body [expand [join [lrange [split $whole \n] 1 end] \n]]
+        set body [regsub {\.param step=5 trim=8} $body ".param step=$step trim=$code"]
+        set body [regsub {t_stop=350u} $body {t_stop=260u}]
+        set body [regsub {conditions=2} $body {conditions=1}]
+        set title "Birch-sieve whole-circuit read, code $code, step $step"
+    }
     set file [open [file join $run_dir $name.sp] w]
-    puts $file "Birch-sieve trim read, code $code, step $step\n.include $header\n.include $netlist\n$body"
+    puts $file "$title\n.include $header\n.include $netlist\n$body"
     close $file
     return $name
 }
 
 # Reads a log into a dict of the deck's figures
-proc figures {name} {
+proc figures {name keys} {
     global run_dir
     set log [file join $run_dir $name.log]
     set file [open [file join $run_dir $name.status]]
@@ -78,14 +88,14 @@ proc figures {name} {
     set text [read $file]
     close $file
     set result {}
-    foreach key {count4 cond4 array_current_pa} {
+    foreach key $keys {
         if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
             puts stderr "trim: $name gave no $key, see $log"
             exit 1
         }
         dict set result $key $value
     }
-    if {[dict get $result cond4] != 3} {
+    if {[dict exists $result cond4] && [dict get $result cond4] != 3} {
         puts stderr "trim: $name reported condition [dict get $result cond4] where 4 was set"
         exit 1
     }
@@ -93,22 +103,23 @@ proc figures {name} {
 }
 
 # Runs every read of the list at once and waits for all of them
-proc read_all {reads} {
+proc read_all {kind reads} {
     global run_dir
     set script ""
     set names {}
     foreach {code step} $reads {
-        set name [write_deck $code $step]
+        set name [write_deck $kind $code $step]
         lappend names $name
         append script "(ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.status) &\n"
     }
     if {$names eq ""} {return {}}
     append script "wait\n"
     exec sh -c "cd '$run_dir' || exit 1\n$script"
+    set keys [expr {$kind eq "chain" ? {count} : {count4 cond4 array_current_pa}}]
     set results {}
     foreach {code step} $reads name $names {
-        set result [figures $name]
-        puts "code $code step $step: count [dict get $result count4], array current [dict get $result array_current_pa] pA"
+        set result [figures $name $keys]
+        puts "$kind code $code step $step: $result"
         dict set results "$code $step" $result
     }
     return $results
@@ -123,13 +134,13 @@ proc read_codes {codes} {
     foreach code [lsort -integer -unique $codes] {
         if {![dict exists $counts $code]} {lappend reads $code 5}
     }
-    foreach {key result} [read_all $reads] {
-        dict set counts [lindex $key 0] $result
+    foreach {key result} [read_all chain $reads] {
+        dict set counts [lindex $key 0] [dict get $result count]
     }
 }
 proc count_at {code} {
     global counts
-    return [dict get $counts $code count4]
+    return [dict get $counts $code]
 }
 
 # The codes that the next two steps from low and high could read
@@ -170,18 +181,22 @@ foreach candidate $candidates {
     }
 }
 
-# Residual gain: what makes the trim read return the current that the array delivered
-set trim [dict get $counts $best]
-set residual [expr {[dict get $trim array_current_pa] / [birch_sieve::count_to_current [dict get $trim count4] $best]}]
+# Residual gain: the current the tester applies over what the trimmed read returns, never the
+# simulated current into BUS, which no tester can know.
+set applied_pa 100.0
+set trim_count [count_at $best]
+set residual [expr {$applied_pa / [birch_sieve::count_to_current $trim_count $best]}]
 
 # READ AT 50 mV
-set read [dict get [read_all [list $best 1]] "$best 1"]
+# judged against the current that the array delivers to BUS in that run
+set read [dict get [read_all whole [list $best 1]] "$best 1"]
 set current [birch_sieve::count_to_current [dict get $read count4] $best $residual]
 set error [expr {abs($current / [dict get $read array_current_pa] - 1) * 100}]
 
 puts "trim_code = $best"
-puts "trim_count = [dict get $trim count4]"
+puts "trim_count = $trim_count"
 puts "residual_gain = [format %.5f $residual]"
 puts "count_50mV = [dict get $read count4]"
+puts "array_current_50mV_pa = [format %.4f [dict get $read array_current_pa]]"
 puts "read_pa = [format %.4f $current]"
 puts "read_error_pct = [format %.4f $error]"
