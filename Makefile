@@ -6,6 +6,8 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory
 CELLS := array_column bias_dac integrator ota trim_array reset_switch comparator bias_mirror
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/birch_sieve.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Scripts that type out committed schematics and netlists, each beside its output
 GENERATORS := cells/array_column.tcl cells/bias_dac.tcl cells/bias_mirror.tcl cells/integrator.tcl \
@@ -13,9 +15,9 @@ GENERATORS := cells/array_column.tcl cells/bias_dac.tcl cells/bias_mirror.tcl ce
 	benches/detectors.tcl benches/column_selects.tcl benches/array_instance.tcl \
 	benches/logic.tcl benches/whole_pins.tcl
 
-.PHONY: all netlist rtl generated test check whole signoff clean
+.PHONY: all netlist rtl layout generated test check whole signoff clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # NETLISTS
 # xschem exits 1 with no netlist when $HOME/.xschem is missing
@@ -24,6 +26,15 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p $(HOME)/.xschem build/netlist
 	$(XSCHEM) -o build/netlist $<
+	@test -s $@
+
+# LAYOUT
+# The drawn integrator; Magic writes its GDS, never committed.
+layout: build/layout/integrator.gds
+
+build/layout/integrator.gds: $(wildcard layout/*.tcl)
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/integrator.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s $@
 
 # GENERATED SOURCES
@@ -43,8 +54,9 @@ test: all
 whole: all
 	signoff sim $(CONFIG) whole --corner tt
 
+# Every configuration in signoff/ is run, and the target fails if any of them fails.
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: generated test signoff
 

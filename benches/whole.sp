@@ -18,7 +18,7 @@ Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at
 .csparam both_conditions = {conditions}
 .csparam commanded = {0.40 + 0.05 * step}
 .csparam detector_current = {detector_current}
-.csparam cf_nominal = {50e-15 + 1.85e-15 * trim}
+.csparam cf_nominal = {50e-15 + 2.0e-15 * trim}
 
 * SUPPLIES AND REFERENCES
 vdd VDD 0 {vdd}

@@ -113,7 +113,8 @@ sch_write cells/ota.sch $sch
 
 # TRIM ARRAY
 # Plates are square and sized at nominal from C = 2.00 fF/um2 (w + 0.15)(l + 0.15).
-# Cf = 50 fF + 1.85 fF x TRIM at nominal.
+# The drawn cell gives Cf = 50 fF + 2.0 fF x TRIM at tt: its extraction adds about 4% of every plate
+# (the capm edge to the bottom plate) and the wiring between BUS and the plate nets.
 set trim_pins [symbol cells/trim_array.sym 400 120 {
     {TOP inout left} {BOT inout left} {RST in bottom} {TRIM3 in bottom} {TRIM2 in bottom} {TRIM1 in bottom}
     {TRIM0 in bottom} {VREFB inout bottom} {VDD inout top} {VSS inout bottom}}]
@@ -123,7 +124,7 @@ append sch [sch_ports [list iopin {TOP BOT} ipin {RST TRIM3 TRIM2 TRIM1 TRIM0} i
 
 # FIXED PART
 append sch [sch_note -200 -420 "FIXED PART"]
-append sch [mim C0 -200 -300 TOP BOT 4.85 "one 50 fF plate, the least perimeter, so the least spread over the cap corners"]
+append sch [mim C0 -200 -300 TOP BOT 4.735 "one 47.7 fF plate, the least perimeter, so the least spread over the cap corners; 50 fF once extracted"]
 
 # BINARY BITS
 # Every bit is built from equal 3.7 fF unit plates, so bit weights hold at every cap corner. The layout

@@ -8,7 +8,7 @@ namespace eval birch_sieve {
     variable swing 0.3          ;# V, threshold above reset
     variable period 1e-6        ;# s, clock
     variable cf_fixed 50e-15    ;# F
-    variable cf_step 1.85e-15   ;# F per trim code
+    variable cf_step 2.0e-15    ;# F per trim code
     variable limits {64 1024 8192 32768}
     variable rows 16
     variable columns 16

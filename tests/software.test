@@ -25,8 +25,8 @@ proc record {cond count {timed_out 0}} {dict create cond $cond count $count time
 
 # COUNT TO CURRENT
 
-test count-nominal {195 counts at code 8 read 99.7 pA} -body {
-    near [birch_sieve::count_to_current 195 8] [expr {64.8e-15 * 0.3 / 195e-6 * 1e12}] 1e-9
+test count-nominal {198 counts at code 8 read 100.0 pA} -body {
+    near [birch_sieve::count_to_current 198 8] [expr {66.0e-15 * 0.3 / 198e-6 * 1e12}] 1e-9
 } -result 1
 
 test count-known {a count of 300 at code 0 is 50 pA} -body {
@@ -113,9 +113,9 @@ test records-read {four records at code 8 give the expected dark current} -body 
     list [near [dict get $result id] $expected 1e-9] [dict get $result flags]
 } -result {1 {1 0 1 0}}
 
-test records-bound {a timeout of 32768 at code 8 bounds the current at 0.593 pA} -body {
+test records-bound {a timeout of 32768 at code 8 bounds the current at 0.604 pA} -body {
     set reading [birch_sieve::condition_reading [record 1 32768 1] 1 8]
-    near [dict get $reading bound] [expr {64.8e-15 * 0.3 / 32768e-6 * 1e12}] 1e-9
+    near [dict get $reading bound] [expr {66.0e-15 * 0.3 / 32768e-6 * 1e12}] 1e-9
 } -result 1
 
 test records-wrong-cond {a record tagged with another condition fails} -body {
