@@ -15,7 +15,7 @@ GENERATORS := cells/array_column.tcl cells/bias_dac.tcl cells/bias_mirror.tcl ce
 	benches/detectors.tcl benches/column_selects.tcl benches/array_instance.tcl \
 	benches/logic.tcl benches/whole_pins.tcl
 
-.PHONY: all netlist rtl layout generated test check whole signoff clean
+.PHONY: all netlist rtl layout generated test check whole signoff crossings clean
 
 all: netlist rtl layout
 
@@ -59,6 +59,16 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: generated test signoff
+
+# Each block's shortest bench at the crossings of the ranges that the sign-off corners leave out,
+# outside CI. The figures are in build/crossings/CORNER/spec/table.md.
+CROSSINGS := ss_cold_high_supply ss_hot ff_hot_low_supply ff_cold ss_passives_low ff_passives_high
+CROSSING_BENCHES := integrator_ramp stability trim_range comparator column leakage
+crossings: all
+	@for corner in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 \
+			--out build/crossings/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

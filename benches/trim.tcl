@@ -63,7 +63,7 @@ proc write_deck {kind code step} {
     } else {
         set body [expand [join [lrange [split $whole \n] 1 end] \n]]
         set body [regsub {\.param step=5 trim=8} $body ".param step=$step trim=$code"]
-        set body [regsub {t_stop=350u} $body {t_stop=260u}]
+        set body [regsub {t_stop=380u} $body {t_stop=260u}]
         set body [regsub {conditions=2} $body {conditions=1}]
         set title "Birch-sieve whole-circuit read, code $code, step $step"
     }

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design started, by reviewers who had no part in it and who worked concrete
-cases through the requirements and the plan. A second reading of the plan later added case S1. Each entry
-gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
-Where the run is not built yet, the entry says "open" and the item stands in signoff/pending.
+cases through the requirements and the plan. A second reading of the plan later added case S1, and a
+review of the plan for the drawn integrator, the model and the logic flow added cases V1 to V5. The
+review of the first cut asked for the repairs T1 to T4, and drawing the integrator met cases D1 to D4.
+Each entry gives the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Where the run is not built yet, the entry says "open" and the item stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +25,14 @@ Where the run is not built yet, the entry says "open" and the item stands in sig
      - Fixed 48 fF from a few large plates, each bit from the largest plates a common centroid allows,
        sized from the kit's expression at all three corners. Production trim records the residual gain
        of its final code, and the test software applies it.
-     - trim bench at tt (code, residual and the 50 mV read); the trim-range run at ss and ff is open
-       with the model.
+     - trim bench at tt (code, residual and the 50 mV read); trim-range bench at every corner (rows
+       trim_range_high, trim_range_low).
    * - R2
      - The typical-code row rests on the same spread, about -14% at ss and +17% at ff with large plates.
      - serious
      - None possible within the kit's MIM spread. The row stays at 12%, is attempted with the large-plate
        array, and is reported out of reach with its best figure after three recorded attempts.
-     - read_250mV_typical_code at ss and ff; the three attempts are open.
+     - read_250mV_typical_code at ss and ff, with three recorded attempts in doc/attempts/.
    * - R3
      - ngspice's default gmin of 1e-12 S puts 0.65 pA across every junction at 0.65 V, about 11 pA on BUS.
      - serious
@@ -88,7 +91,8 @@ Where the run is not built yet, the entry says "open" and the item stands in sig
      - A 5 x 5 common centroid with one dummy is impossible, and the series LSB's middle node had no DC path.
      - minor
      - The centroid pattern is the layout's choice. The LSB's middle node is reset with BUS.
-     - the integrator's operating point in every bench; its LVS and extracted stability run are open.
+     - the integrator's operating point in every bench; its LVS in signoff/integrator.toml and the
+       extracted loop bench (row pm_reset_drawn).
    * - R12
      - 60 column runs of 1 ms each would outweigh the whole-circuit runs.
      - minor
@@ -102,3 +106,78 @@ Where the run is not built yet, the entry says "open" and the item stands in sig
      - Both loop-gain analyses run in condition 1 and in condition 4, and each row takes the smaller
        margin. Condition 3 leaves the same bus as condition 1.
      - stability bench: 67.1 deg in reset and 82.4 deg while integrating, worst of the three corners.
+   * - T1
+     - Production trim took its residual gain from the simulated current into BUS, which no tester can
+       measure.
+     - serious
+     - The residual gain is the applied 100 pA over the trimmed read. The 50 mV read is still judged
+       against the current that the array delivers to BUS.
+     - trim bench at tt.
+   * - T2
+     - The stability and integrator-ramp benches fed the OTA's bias from an ideal 1 uA source, an ideal
+       source between two blocks of the IP.
+     - minor
+     - Both benches bias the integrator through the bias_mirror cell from the bench's IREF.
+     - stability and integrator_ramp benches at every corner.
+   * - T3
+     - A column-line deviation of 0.23 mV against 8 mV was taken for a missing unit prefix, and
+       columns_driven read "not measured".
+     - minor
+     - Every bench whose figures can honestly sit far below their limit lists them in as_printed.
+     - whole, column, leakage and trim benches.
+   * - T4
+     - The trim search read the whole circuit for every code and took 24 minutes of a 32-minute CI run.
+     - serious
+     - The search reads a short read-chain deck (one column with its detectors, the bias, the integrator
+       and the comparator, counting to threshold as the sequencer does). Only the 50 mV read is a
+       whole-circuit run. At tt the chain counts 178 and 183 at codes 6 and 7 and the whole circuit
+       177 and 183. Both are 3 counts from 180 on the whole circuit, so the whole-circuit search, which
+       keeps the first of two equal candidates, would end at code 7 and the chain search ends at code 6.
+       The residual gain removes the difference.
+     - trim bench at tt; the whole-circuit reads at codes 6 and 7 were run once outside CI.
+   * - V3
+     - Swapping two low trim bits changes none of the codes that the rows read, so a miswired array
+       would pass.
+     - medium
+     - The trim-range bench prints Cf at codes 0, 1, 2, 4, 8 and 15, and a project row holds each bit at
+       its binary weight of the LSB within 10%.
+     - row trim_bit_weights at every corner; fault trim_bits_swapped.
+   * - V4
+     - A configuration of kind analog for the drawn integrator needs locked limits of its own name.
+     - serious
+     - signoff/integrator.toml includes the locked integrator limits (row pm_reset_drawn) and `make
+       check` runs every configuration in signoff/.
+     - signoff/integrator.toml in CI.
+   * - V5
+     - A separate port for the OTA's inverting input breaks every deck that uses the old port list.
+     - medium
+     - netlist/integrator_bus.spice ties the port to BUS for every deck but the two loop benches, which
+       break the loop between the drawn cell's two ports.
+     - every bench on the extracted integrator.
+   * - D1
+     - The extracted array is about 5% larger than its schematic, because Magic adds about 4.3% of every
+       plate from the capm edge to the bottom plate, and code 0 at ss came within 2% of the trim target.
+     - serious
+     - The fixed plate was shrunk to 4.735 um so the drawn cell gives 50.0 fF at code 0 at tt, and the
+       datasheet's LSB is the extracted 2.0 fF.
+     - trim-range bench on the extraction at every corner.
+   * - D2
+     - The bit-0 series node carries about 1.4 fF of wiring, so bit 0 is 6% to 9% light against the
+       other bits.
+     - minor
+     - None. It is within the 10% of the bit-weight row, and a larger bit-0 unit would break the
+       common centroid of equal plates.
+     - row trim_bit_weights.
+   * - D3
+     - Magic's cap_mim_m3_1 generator stops at 2 um plates, while the unit plate is 1.21 um (rule capm.1
+       allows 1 um).
+     - minor
+     - The unit plates are painted by the layout script, and LVS compares every plate's W and L.
+     - LVS of signoff/integrator.toml.
+   * - D4
+     - A bias mirror listed as a cell of the drawn integrator's configuration has no layout, so the loop
+       row was judged "no layout yet".
+     - minor
+     - The mirror's schematic comes in as a [spice] include of that configuration, and only the
+       integrator is its cell.
+     - row pm_reset_drawn.

@@ -12,24 +12,47 @@ source [file join $layout_dir ota.tcl]
 source [file join $layout_dir trim_array.tcl]
 
 # RESET SWITCH
-# Drawn with its gate contact below the channel and turned clockwise, so the source faces up to
-# BUS, the drain faces down to OUT, the gate faces left and the ring's metal1 side faces right.
-# It is placed by ring centre. The points returned for the wiring are offsets that hold for this
-# W and L only.
-proc reset_switch_draw {name x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w 0.42 l 0.15 nf 1 \
-        guard 1 topc 0 botc 1 viagt 100
-    select cell $name
-    clockwise 90
-    lassign [box values] x0 y0 x1 y1
-    move to [expr {$x - ($x1 - $x0) / 400.0}]um [expr {$y - ($y1 - $y0) / 400.0}]um
-    select clear
+# M1 and its dummy MD are drawn with their gate contacts below the channel and turned clockwise,
+# so the sources face up, the gates face left and the rings' metal1 sides face right. MD sits
+# above M1 on the same diffusion column, on the BUS side, and the inverter stands upright above
+# MD with its ring's metal1 on top. Placed by M1's ring centre. The points returned for the wiring
+# are offsets that hold for these sizes only.
+proc reset_switch_draw {x y} {
+    set dummy_y [expr {$y + 2.09}]
+    set inverter_y [expr {$dummy_y + 2.4}]
+    set pfet_x [expr {$x - 1.2}]          ;# n-well 1.27 um clear of the OTA's
+    set nfet_x [expr {$x + 1.0}]
+    set devices [list \
+        xreset_M1  nfet_01v8_lvt 1.0  1 $x $y \
+        xreset_MD  nfet_01v8_lvt 0.42 1 $x $dummy_y \
+        xreset_MIP pfet_01v8     0.42 0 $pfet_x $inverter_y \
+        xreset_MIN nfet_01v8     0.42 0 $nfet_x $inverter_y]
+    foreach {name model w turned cx cy} $devices {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$model $name w $w l 0.15 nf 1 \
+            guard 1 topc 0 botc 1 viagt 100
+        select cell $name
+        if {$turned} {clockwise 90}
+        lassign [box values] x0 y0 x1 y1
+        move to [expr {$cx - ($x1 - $x0) / 400.0}]um [expr {$cy - ($y1 - $y0) / 400.0}]um
+        select clear
+    }
     dict create \
         source [list [expr {$x + 0.155}] [expr {$y + 0.22}]] \
         drain [list [expr {$x + 0.155}] [expr {$y - 0.22}]] \
-        gate [list [expr {$x - 0.33}] $y] \
-        ring [list [expr {$x + 0.84}] $y]
+        gate [list [expr {$x - 0.62}] $y] \
+        ring [list [expr {$x + 1.13}] $y] \
+        dummy_top [list [expr {$x + 0.155}] [expr {$dummy_y + 0.22}]] \
+        dummy_gate [list [expr {$x - 0.33}] $dummy_y] \
+        dummy_ring [list [expr {$x + 0.84}] $dummy_y] \
+        pfet_source [list [expr {$pfet_x - 0.22}] [expr {$inverter_y + 0.18}]] \
+        pfet_drain [list [expr {$pfet_x + 0.22}] [expr {$inverter_y + 0.18}]] \
+        pfet_gate [list $pfet_x [expr {$inverter_y - 0.35}]] \
+        pfet_ring [list $pfet_x [expr {$inverter_y + 0.865}]] \
+        nfet_drain [list [expr {$nfet_x - 0.22}] [expr {$inverter_y + 0.155}]] \
+        nfet_source [list [expr {$nfet_x + 0.22}] [expr {$inverter_y + 0.155}]] \
+        nfet_gate [list $nfet_x [expr {$inverter_y - 0.33}]] \
+        nfet_ring [list $nfet_x [expr {$inverter_y + 0.84}]]
 }
 
 proc integrator_draw {gds_file} {
@@ -92,14 +115,25 @@ proc integrator_draw {gds_file} {
     getcell trim_array child 0 0 parent [expr {round($trim_x * 200)}] [expr {round($trim_y * 200)}]
     identify xtrim
     select clear
-    set switch [reset_switch_draw xreset $switch_x [expr {$bus_y - 1.4}]]
+    set switch [reset_switch_draw $switch_x [expr {$bus_y - 1.045}]]
 
     # BUS
-    # Metal4 from the array's TOP straight to the switch source, crossing no other net
+    # One metal1 strip joins M1's source and both contacts of MD. The via stack sits on it halfway
+    # between the rings, so M1's source and MD's near contact reach it over the same length.
+    # Metal4 runs from there to the array's TOP, crossing no other net.
     lassign [dict get $switch source] x y
-    apply $rect metal1 [expr {$x - 0.135}] [expr {$y - 0.115}] [expr {$x + 0.135}] $bus_y
+    lassign [dict get $switch dummy_top] - dummy_top
+    apply $rect metal1 [expr {$x - 0.135}] [expr {$y - 0.115}] [expr {$x + 0.135}] [expr {$dummy_top + 0.115}]
     apply $via {via1 via2 via3} $x $bus_y
     apply $rect metal4 [expr {$x - 0.3}] [expr {$bus_y - 0.3}] $trim_pin [expr {$bus_y + 0.3}]
+
+    # G_N
+    # Inverter drains joined above MD, then straight down to MD's gate
+    lassign [dict get $switch pfet_drain] x1
+    lassign [dict get $switch nfet_drain] x2 y2
+    apply $rect metal1 [expr {$x1 - 0.115}] [expr {$y2 - 0.125}] [expr {$x2 + 0.115}] [expr {$y2 + 0.175}]
+    lassign [dict get $switch dummy_gate] x y
+    apply $rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y2 + 0.175}]
 
     # OUT
     lassign [dict get $switch drain] x y
@@ -116,16 +150,28 @@ proc integrator_draw {gds_file} {
     apply $rect metal2 [expr {$vdd_x - 0.3}] $vdd_y [expr {$vdd_x + 0.3}] [expr {$top - 0.3}]
     apply $via via1 $vdd_x $vdd_y
     apply $rect metal1 [expr {$vdd_x - 0.3}] [expr {$vdd_y - 0.25}] $trim_pin [expr {$vdd_y + 0.25}]
+    lassign [dict get $switch pfet_source] x y
+    lassign [dict get $switch pfet_ring] ring_x ring_y
+    apply $rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $ring_y
+    apply $rect metal1 $vdd_x [expr {$ring_y - 0.115}] $ring_x [expr {$ring_y + 0.115}]
+    apply $via via1 $vdd_x $ring_y
 
     # VSS
-    # The switch ring is the only substrate tie drawn here, and it reaches the rail in metal2.
+    # The switch rings are the only substrate ties drawn here, and they reach the rail in metal2.
     apply $rect metal1 $left $vss_low $trim_pin $vss_high
     apply $rect metal1 13.18 $vss_high 13.58 0.265
     lassign [dict get $switch ring] x y
     apply $rect metal1 [expr {$x - 0.1}] [expr {$y - 0.76}] [expr {$vss_x + 0.16}] [expr {$y - 0.44}]
     apply $via via1 $vss_x [expr {$y - 0.6}]
+    lassign [dict get $switch dummy_ring] x y
+    apply $rect metal1 [expr {$x - 0.1}] [expr {$y - 0.16}] [expr {$vss_x + 0.16}] [expr {$y + 0.16}]
+    apply $via via1 $vss_x $y
+    lassign [dict get $switch nfet_source] x y
+    lassign [dict get $switch nfet_ring] - ring_y
+    apply $rect metal1 [expr {$x - 0.115}] $y [expr {$vss_x + 0.16}] $ring_y
+    apply $via via1 $vss_x $ring_y
     apply $rect metal2 [expr {$vss_x - 0.15}] [expr {($vss_low + $vss_high) / 2.0}] \
-        [expr {$vss_x + 0.15}] [expr {$y - 0.6}]
+        [expr {$vss_x + 0.15}] $ring_y
     apply $via via1 $vss_x [expr {($vss_low + $vss_high) / 2.0}]
 
     # VSTEP
@@ -145,14 +191,22 @@ proc integrator_draw {gds_file} {
     apply $rect metal1 $left 31.93 0.4 32.19
 
     # RST
-    # Metal3 from the array's RST pin, under the array and up the channel to the switch gate
+    # Metal3 from the array's RST pin, under the array and up the channel to the switch gate,
+    # then on up to the inverter and across it to both of its gates
     set rst_pin [expr {$trim_x + 16.4}]
     apply $via via2 $rst_pin $rst_y
     apply $rect metal3 [expr {$rst_x - 0.2}] [expr {$rst_y - 0.2}] $rst_pin [expr {$rst_y + 0.2}]
     lassign [dict get $switch gate] x y
-    apply $rect metal3 [expr {$rst_x - 0.2}] [expr {$rst_y - 0.2}] [expr {$rst_x + 0.2}] $y
     apply $via {via1 via2} $rst_x $y
     apply $rect metal1 $rst_x [expr {$y - 0.145}] $x [expr {$y + 0.145}]
+    set gate_y [expr {[lindex [dict get $switch nfet_gate] 1] - 0.07}]
+    apply $rect metal3 [expr {$rst_x - 0.2}] [expr {$rst_y - 0.2}] [expr {$rst_x + 0.2}] $gate_y
+    lassign [dict get $switch nfet_gate] x
+    apply $rect metal3 [expr {$rst_x - 0.2}] [expr {$gate_y - 0.2}] $x [expr {$gate_y + 0.2}]
+    foreach name {pfet_gate nfet_gate} {
+        lassign [dict get $switch $name] x
+        apply $via {via1 via2} $x $gate_y
+    }
 
     # BOTTOM PINS
     set bottom_pins {RST 16.4 TRIM3 -5.8 TRIM2 -1.0 TRIM1 3.8 TRIM0 8.6}

@@ -1,5 +1,5 @@
-# Cell trim_array, bounding box (-7.4, -9.2) to (18.2, 14.15) um. Port labels (um):
-#   TOP    metal4  -7.25  11.485    BOT    metal2  -7.25   4.19
+# Cell trim_array, bounding box (-7.4, -9.2) to (19.2, 14.15) um. Port labels (um):
+#   TOP    metal4  -7.25  11.485    BOT    metal2  -7.25   4.25
 #   VDD    metal1  -7.25  -3.2      VSS    metal1  -7.25  -8.95
 #   TRIM3  metal2  -5.8   -9.05     TRIM2  metal2  -1.0   -9.05
 #   TRIM1  metal2   3.8   -9.05     TRIM0  metal2   8.6   -9.05
@@ -7,7 +7,7 @@
 
 # PLATE SIZES
 set trim_unit_plate 1.21   ;# side of every binary and dummy unit, um
-set trim_fixed_plate 4.735 ;# side of C0, um
+set trim_fixed_plate 4.755 ;# side of C0, um
 set trim_plate_pitch 3.2   ;# unit plate pitch, um
 # The unit plates are painted because Magic's cap_mim_m3_1 generator stops at 2 um. The via tab
 # below each plate is 0.59 um deep so that C0A's bottom-plate via3 clears its own top metal4, and
@@ -58,7 +58,7 @@ proc trim_array_draw {} {
 
     # FLOORPLAN
     set x_left -7.4
-    set x_right 18.2
+    set x_right 19.2
     set y_p -4.4                      ;# pfet row, diffusion center
     set y_n [expr {$y_p - 3.2}]       ;# nfet row
     set y_bottom [expr {$y_n - 1.6}]
@@ -223,12 +223,16 @@ proc trim_array_draw {} {
     apply $rect metal2 $x_left [expr {$fixed_y - 0.575}] $bot_x [expr {$fixed_y - 0.205}]
     apply $rect metal2 [expr {$c2 + 0.35}] $y_bottom [expr {$c2 + 0.65}] [expr {$y_n + 1.9}]
 
-    # RESET SWITCH MMID
+    # RESET SWITCH MMID AND ITS DUMMY
+    # MMIDD sits on the TOP side of MMID, and one metal1 bar runs over its gate from MMID's TOP
+    # contact to its own far contact, so the dummy's drain and source are both on TOP.
+    set x_dummy [expr {$x_reset + 1.1}]
     apply $device MMID nfet_01v8 $x_reset $y_reset 0 1
+    apply $device MMIDD nfet_01v8 $x_dummy $y_reset 0 1
     set middle_stack [list [expr {$x_reset - 0.5}] [expr {$middle_y + 0.2}]]
     set top_stack [list [expr {$x_reset + 0.5}] [expr {$exit_reset + 0.3}]]
     apply $rect metal1 [expr {$x_reset - 0.6}] [expr {$y_reset - 0.21}] [expr {$x_reset - 0.105}] [expr {$y_reset + 0.21}]
-    apply $rect metal1 [expr {$x_reset + 0.105}] [expr {$y_reset - 0.21}] [expr {$x_reset + 0.6}] [expr {$y_reset + 0.21}]
+    apply $rect metal1 [expr {$x_reset + 0.105}] [expr {$y_reset - 0.21}] [expr {$x_dummy + 0.6}] [expr {$y_reset + 0.21}]
     apply $rect metal1 [expr {$x_reset - 0.6}] [lindex $middle_stack 1] [expr {$x_reset - 0.4}] $y_reset
     apply $rect metal1 [expr {$x_reset + 0.4}] $y_reset [expr {$x_reset + 0.6}] [lindex $top_stack 1]
     foreach stack [list $middle_stack $top_stack] {
@@ -239,12 +243,16 @@ proc trim_array_draw {} {
             apply $via $type $x $y
         }
     }
-    apply $rect metal1 [expr {$x_reset - 0.145}] [expr {$y_reset - 0.69}] [expr {$x_reset + 0.145}] [expr {$y_reset - 0.37}]
-    apply $via via1 $x_reset [expr {$y_reset - 0.53}]
-    apply $rect metal2 [expr {$x_reset - 0.15}] $y_bottom [expr {$x_reset + 0.15}] [expr {$y_reset - 0.53}]
+
+    # RST and RST_N down to the inverter row
+    foreach {x low} [list $x_reset $y_bottom $x_dummy [expr {$y_n + 0.53}]] {
+        apply $rect metal1 [expr {$x - 0.145}] [expr {$y_reset - 0.69}] [expr {$x + 0.145}] [expr {$y_reset - 0.37}]
+        apply $via via1 $x [expr {$y_reset - 0.53}]
+        apply $rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$y_reset - 0.53}]
+    }
 
     # Own substrate tap, tied down to the VSS rail
-    set tap_x [expr {$x_reset + 1.4}]
+    set tap_x [expr {$x_dummy + 1.3}]
     apply $rect psubstratepdiff [expr {$tap_x - 0.25}] [expr {$y_reset - 0.25}] [expr {$tap_x + 0.25}] [expr {$y_reset + 0.25}]
     apply $rect locali [expr {$tap_x - 0.165}] [expr {$y_reset - 0.165}] [expr {$tap_x + 0.165}] [expr {$y_reset + 0.165}]
     apply $rect psc [expr {$tap_x - 0.085}] [expr {$y_reset - 0.085}] [expr {$tap_x + 0.085}] [expr {$y_reset + 0.085}]
@@ -252,6 +260,24 @@ proc trim_array_draw {} {
     apply $via via1 $tap_x $y_reset
     apply $rect metal2 [expr {$tap_x - 0.15}] [expr {$y_n - 1.35}] [expr {$tap_x + 0.15}] $y_reset
     apply $via via1 $tap_x [expr {$y_n - 1.35}]
+
+    # RST INVERTER
+    # One device pitch right of slice 0, in the slice rows, drawn as the slice inverters are
+    set x_inverter [expr {$c0 + 1.6}]
+    apply $device MIRN nfet_01v8 $x_inverter $y_n 0 1
+    apply $device MIRP pfet_01v8 $x_inverter $y_p 0 0
+    foreach y [list $y_n $y_p] {
+        apply $rect metal1 [expr {$x_inverter - 0.6}] [expr {$y - 0.21}] [expr {$x_inverter - 0.105}] [expr {$y + 0.21}]
+        apply $rect metal1 [expr {$x_inverter + 0.105}] [expr {$y - 0.21}] [expr {$x_inverter + 0.6}] [expr {$y + 0.21}]
+    }
+    apply $rect poly [expr {$x_inverter - 0.075}] [expr {$y_n + 0.3}] [expr {$x_inverter + 0.075}] [expr {$y_p - 0.3}]
+    apply $rect metal1 [expr {$x_inverter - 0.6}] [expr {$y_n - 1.35}] [expr {$x_inverter - 0.4}] $y_n
+    apply $rect metal1 [expr {$x_inverter - 0.6}] $y_p [expr {$x_inverter - 0.4}] [expr {$y_p + 1.2}]
+    apply $rect metal1 [expr {$x_inverter + 0.4}] $y_n [expr {$x_inverter + 0.6}] $y_p
+    apply $rect metal1 [expr {$x_inverter - 0.145}] [expr {$y_n - 0.69}] [expr {$x_reset + 0.16}] [expr {$y_n - 0.37}]
+    apply $via via1 $x_reset [expr {$y_n - 0.53}]
+    apply $rect metal1 [expr {$x_inverter + 0.4}] [expr {$y_n + 0.37}] [expr {$x_dummy + 0.16}] [expr {$y_n + 0.69}]
+    apply $via via1 $x_dummy [expr {$y_n + 0.53}]
 
     # VSS RAIL, SUBSTRATE TAPS AND RING TIE
     set rail [expr {$y_n - 1.35}]
@@ -266,7 +292,7 @@ proc trim_array_draw {} {
     apply $via via1 $ring_tie $rail
 
     # VDD RAIL, N-WELL AND ITS TAPS
-    set well_right [expr {$c0 + 0.9}]
+    set well_right [expr {$x_inverter + 0.9}]
     set rail [expr {$y_p + 1.2}]
     apply $rect nwell $x_left [expr {$y_p - 1.0}] $well_right [expr {$y_p + 1.6}]
     apply $rect metal1 $x_left [expr {$rail - 0.25}] $well_right [expr {$rail + 0.25}]

@@ -77,3 +77,46 @@ One column run took 26 s of CPU against the 20 s allowed. About 12 s went to rea
 reading time grows faster than the device count. The drivers only hold rails in this bench, so it now
 instantiates the analog core with static gate levels behind 1 kOhm, and steps by altering sources
 rather than re-reading the netlist. A run takes 6.9 s of CPU at tt.
+
+## The trim range ran out at ff
+
+The first array (two 24.7 fF plates and bits of 6.4 fF and 3.2 fF plates) reached only about 60 fF at
+code 15 at ff, under the 61.9 fF that gives a count of 180 at 100 pA, so production trim at ff would
+have stopped at code 15 with a residual gain of its own. The kit's MIM is C = Ca (w + dw)(l + dw), and
+at the low cap corner both Ca and dw fall, which takes a small plate down by 23% and a large one by 14%.
+
+The fixed part is now one plate and every bit is built from equal 1.21 um unit plates on a common
+centroid, and the range was widened. On the schematic the trim-range bench gives 64.1 fF at code 15 at
+ff and 57.9 fF at code 0 at ss (`signoff sim signoff/birch_sieve.toml trim_range --corner CORNER`).
+
+## The extracted array is 5% larger than its schematic
+
+The first extraction of the drawn integrator gave 68.4 fF at code 8 at tt, against 64.8 fF on the
+schematic. Magic adds about 4.3% of every plate as capacitance from the capm edge to the bottom plate,
+on top of the kit's own device, and the wiring between BUS and the plate nets adds a little more. The
+bits grew by about 8% and the fixed plate by about 5%.
+
+We shrank the fixed plate from 4.85 um to 4.735 um, so the drawn cell gives 50.0 fF at code 0, and took
+the extracted bits as the datasheet's LSB of 2.0 fF. The test software and the whole bench convert counts
+with Cf = 50 fF + 2.0 fF x TRIM. On the extraction the trim-range bench gives 50.0 fF and 80.0 fF at codes
+0 and 15 at tt, 66.6 fF at code 15 at ff and 57.6 fF at code 0 at ss.
+
+The series node of bit 0 carries about 1.4 fF to VSS and the plate nets, so bit 0 is 6% to 9% light
+against the other bits (bit weights 1.06 to 1.09 LSB per LSB). This is within the 10% of the bit-weight
+row and is left as it is, because a larger bit-0 unit would break the common centroid of equal plates.
+
+## A comparator glitch was read as a decision
+
+The first read-chain deck took the count from the first rising crossing of the comparator output and
+gave 172 at code 8 at tt, where the ramp crossed VTH at 189 cycles. The SR latch output glitched for a
+few nanoseconds at a falling-edge evaluation that decided low, 25 mV short of the threshold. The
+sequencer samples the decision only on rising edges, half a cycle later, so the macro never sees it.
+The deck now samples the decision 20 ns before each rising edge, as the logic does, and finds the first
+high sample by bisection. It then counts 189, as the whole circuit does.
+
+## The co-simulation reversed time once
+
+A whole-circuit read at code 5 and 250 mV stopped at 212.5 us with "time reversal in Icarus Shim VPI",
+after "XSPICE time is behind vtime". ngspice rejected a time step after the Icarus side had already
+advanced past it, and the d_cosim shim can't step back. The same deck at codes 6 and 7 and every CI
+deck ran through. No change was made. A run that stops this way fails its rows, so CI would show it.
