@@ -113,7 +113,9 @@ sch_write cells/ota.sch $sch
 
 # TRIM ARRAY
 # Plates are square and sized at nominal from C = 2.00 fF/um2 (w + 0.15)(l + 0.15).
-# Cf = 50 fF + 1.85 fF x TRIM at nominal.
+# Cf = 53.5 fF + 1.85 fF x TRIM at nominal. The fixed plate is 3.5 fF above the 50 fF that the test
+# software assumes, so the typical-code read errs as far low at ss as high at ff. A larger plate
+# would put code 0 above the 61.9 fF trim target at ss.
 set trim_pins [symbol cells/trim_array.sym 400 120 {
     {TOP inout left} {BOT inout left} {RST in bottom} {TRIM3 in bottom} {TRIM2 in bottom} {TRIM1 in bottom}
     {TRIM0 in bottom} {VREFB inout bottom} {VDD inout top} {VSS inout bottom}}]
@@ -123,7 +125,7 @@ append sch [sch_ports [list iopin {TOP BOT} ipin {RST TRIM3 TRIM2 TRIM1 TRIM0} i
 
 # FIXED PART
 append sch [sch_note -200 -420 "FIXED PART"]
-append sch [mim C0 -200 -300 TOP BOT 4.85 "one 50 fF plate, the least perimeter, so the least spread over the cap corners"]
+append sch [mim C0 -200 -300 TOP BOT 5.02 "one 53.5 fF plate, the least perimeter, so the least spread over the cap corners"]
 
 # BINARY BITS
 # Every bit is built from equal 3.7 fF unit plates, so bit weights hold at every cap corner. The layout

@@ -15,10 +15,10 @@ C {devices/iopin.sym} -400 140 0 0 {name=p7 lab=VREFB}
 C {devices/iopin.sym} -400 160 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 180 0 0 {name=p9 lab=VSS}
 T {FIXED PART} -200 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=C0 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=C0 model=cap_mim_m3_1 W=5.02 L=5.02 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -330 0 0 {name=l71 lab=TOP}
 C {devices/lab_pin.sym} -200 -270 0 0 {name=l72 lab=BOT}
-T {one 50 fF plate, the least perimeter, so the least spread over the cap corners} -110 -260 0 0 0.2 0.2 {}
+T {one 53.5 fF plate, the least perimeter, so the least spread over the cap corners} -110 -260 0 0 0.2 0.2 {}
 T {BINARY BITS} 400 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=C3A model=cap_mim_m3_1 W=1.21 L=1.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -330 0 0 {name=l73 lab=TOP}
