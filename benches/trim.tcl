@@ -55,7 +55,7 @@ proc write_deck {code step} {
     set name [deck_name $code $step]
     set body [expand [join [lrange [split $whole \n] 1 end] \n]]
     set body [regsub {\.param step=5 trim=8} $body ".param step=$step trim=$code"]
-    set body [regsub {t_stop=350u} $body {t_stop=260u}]
+    set body [regsub {t_stop=380u} $body {t_stop=260u}]
     set body [regsub {conditions=2} $body {conditions=1}]
     set file [open [file join $run_dir $name.sp] w]
     puts $file "Birch-sieve trim read, code $code, step $step\n.include $header\n.include $netlist\n$body"

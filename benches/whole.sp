@@ -1,6 +1,7 @@
 Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at the 64-cycle timeout
 * Pixel 89 (row 5, column 9) carries 100 pA. At t_change the tester disables both selects and lowers the
 * timeout, which restarts the running measurement; only the DONE after that change is judged for condition 1.
+* t_change leaves room for a condition-4 count of 260, above the 240 of the typical code at ss.
 
 .include $ROOT/benches/detectors.spice
 .include $ROOT/netlist/switch_array.spice
@@ -10,7 +11,7 @@ Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at
 .include $ROOT/benches/logic.spice
 
 .param selected_pixel=89 detector_current=100p neighbour_current=100p
-.param t_change=260u t_stop=350u edge=5n conditions=2
+.param t_change=290u t_stop=380u edge=5n conditions=2
 .param step=5 trim=8
 .csparam half = {vdd / 2}
 .csparam change_time = {t_change}
