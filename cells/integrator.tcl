@@ -113,9 +113,8 @@ sch_write cells/ota.sch $sch
 
 # TRIM ARRAY
 # Plates are square and sized at nominal from C = 2.00 fF/um2 (w + 0.15)(l + 0.15).
-# Cf = 53.5 fF + 1.85 fF x TRIM at nominal. The fixed plate is 3.5 fF above the 50 fF that the test
-# software assumes, so the typical-code read errs as far low at ss as high at ff. A larger plate
-# would put code 0 above the 61.9 fF trim target at ss.
+# Cf = 51.1 fF + 1.85 fF x TRIM at nominal. The fixed plate is 1.1 fF above the 50 fF that the test
+# software assumes, so the typical-code read errs as far low at ss as high at ff.
 set trim_pins [symbol cells/trim_array.sym 400 120 {
     {TOP inout left} {BOT inout left} {RST in bottom} {TRIM3 in bottom} {TRIM2 in bottom} {TRIM1 in bottom}
     {TRIM0 in bottom} {VREFB inout bottom} {VDD inout top} {VSS inout bottom}}]
@@ -125,7 +124,7 @@ append sch [sch_ports [list iopin {TOP BOT} ipin {RST TRIM3 TRIM2 TRIM1 TRIM0} i
 
 # FIXED PART
 append sch [sch_note -200 -420 "FIXED PART"]
-append sch [mim C0 -200 -300 TOP BOT 5.02 "one 53.5 fF plate, the least perimeter, so the least spread over the cap corners"]
+append sch [mim C0 -200 -300 TOP BOT 4.905 "one 51.1 fF plate, the least perimeter, so the least spread over the cap corners"]
 
 # BINARY BITS
 # Every bit is built from equal 3.7 fF unit plates, so bit weights hold at every cap corner. The layout
@@ -144,6 +143,13 @@ foreach {bit names} $units {
 append sch [mim C0A $x -300 TOP MIDDLE 1.21 "bit 0, two units in series"]
 append sch [mim C0B $x -150 MIDDLE PLATE0 1.21]
 append sch [mos $n MMID [expr {$x + 600}] -200 MIDDLE RST TOP VSS 0.42 0.15 1 "resets the series node with TOP, minimum size for least charge"]
+
+# SERIES NODE DUMMY
+# MMID leaves about two thirds of its channel charge on BUS when the reset opens. The dummy, the same
+# device with drain and source on TOP, is turned on by RST_N at that moment and takes it back.
+append sch [mos pfet_01v8 MIRP [expr {$x + 1000}] -300 RST_N RST VDD VDD 0.42 0.15 1 "static inverter, minimum size"]
+append sch [mos $n MIRN [expr {$x + 1000}] -100 RST_N RST VSS VSS 0.42 0.15 1 "as MIRP"]
+append sch [mos $n MMIDD [expr {$x + 1400}] -200 TOP RST_N TOP VSS 0.42 0.15 1 "dummy of MMID"]
 
 # BOTTOM PLATE SWITCHES
 append sch [sch_note -200 20 "BOTTOM PLATE SWITCHES"]
@@ -167,11 +173,18 @@ for {set k 0} {$k < 4} {incr k} {
 sch_write cells/trim_array.sch $sch
 
 # RESET SWITCH
-set reset_pins [symbol cells/reset_switch.sym 120 120 {{A inout left} {B inout right} {G in top} {VSS inout bottom}}]
+# The dummy on the BUS side has drain and source on A and turns on through the inverter as M1 turns
+# off, so it takes back from BUS the channel charge that M1 leaves there. M1 is sized with its dummy
+# and with the trim array's series-node dummy so that the reset pedestal stays under 1 mV at every
+# corner. A lone switch left 6 mV at ss and 16 mV at ff, which moved the read by up to 5%.
+set reset_pins [symbol cells/reset_switch.sym 120 120 {{A inout left} {B inout right} {G in top} {VDD inout top} {VSS inout bottom}}]
 
 set sch [sch_header]
-append sch [sch_ports [list iopin {A B} ipin G iopin VSS]]
-append sch [mos nfet_01v8_lvt M1 0 0 B G A VSS 0.42 0.15 1 "lvt keeps R on low at ss with VSTEP 0.75 V, minimum size for the least pedestal"]
+append sch [sch_ports [list iopin {A B} ipin G iopin {VDD VSS}]]
+append sch [mos nfet_01v8_lvt M1 0 0 B G A VSS 1.0 0.15 1 "lvt keeps R on low at ss with VSTEP 0.75 V"]
+append sch [mos pfet_01v8 MIP -400 -100 G_N G VDD VDD 0.42 0.15 1 "static inverter, minimum size"]
+append sch [mos nfet_01v8 MIN -400 100 G_N G VSS VSS 0.42 0.15 1 "as MIP"]
+append sch [mos nfet_01v8_lvt MD 400 0 A G_N A VSS 0.42 0.15 1 "dummy of M1"]
 sch_write cells/reset_switch.sch $sch
 
 # INTEGRATOR
@@ -185,5 +198,5 @@ append sch [instance ota.sym xota 0 0 $ota_pins \
     {INP VSTEP INN INN OUT OUT IBIAS IBIAS VDD VDD VSS VSS}]
 append sch [instance trim_array.sym xtrim 0 -400 $trim_pins \
     {TOP BUS BOT OUT RST RST TRIM3 TRIM3 TRIM2 TRIM2 TRIM1 TRIM1 TRIM0 TRIM0 VREFB VSTEP VDD VDD VSS VSS}]
-append sch [instance reset_switch.sym xreset 0 -700 $reset_pins {A BUS B OUT G RST VSS VSS}]
+append sch [instance reset_switch.sym xreset 0 -700 $reset_pins {A BUS B OUT G RST VDD VDD VSS VSS}]
 sch_write cells/integrator.sch $sch

@@ -20,6 +20,9 @@ T {B} 55 -26 0 1 0.15 0.15 {}
 B 5 -22.5 -82.5 -17.5 -77.5 {name=G dir=in}
 L 4 -20 -80 -20 -60 {}
 T {G} -24 -55 0 0 0.15 0.15 {}
+B 5 17.5 -82.5 22.5 -77.5 {name=VDD dir=inout}
+L 4 20 -80 20 -60 {}
+T {VDD} 16 -55 0 0 0.15 0.15 {}
 B 5 -22.5 77.5 -17.5 82.5 {name=VSS dir=inout}
 L 4 -20 80 -20 60 {}
 T {VSS} -24 45 0 0 0.15 0.15 {}
