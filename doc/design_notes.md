@@ -120,3 +120,45 @@ A whole-circuit read at code 5 and 250 mV stopped at 212.5 us with "time reversa
 after "XSPICE time is behind vtime". ngspice rejected a time step after the Icarus side had already
 advanced past it, and the d_cosim shim can't step back. The same deck at codes 6 and 7 and every CI
 deck ran through. No change was made. A run that stops this way fails its rows, so CI would show it.
+
+## The reset pedestal moved the untrimmed read by up to 5%
+
+With a lone W 0.42 reset switch the integrator's output jumped 9.6 mV at tt, 5.6 mV at ss and 15.5 mV
+at ff when the reset opened, so the swing to threshold was short by 2% to 5% and the typical-code read
+at ff was high by that much more. About half of the charge came from the series-node switch of bit 0
+(MMID), so a dummy on the main switch alone left up to 2.6 mV.
+
+Both switches now have a dummy of their own kind on BUS, with drain and source joined and driven by the
+inverted reset, and the main switch is W 1.0 so that two minimum-width dummies balance the pair. The
+pedestal on the extracted integrator is 0.08 mV at tt, 0.05 mV at ss and 0.75 mV at ff. The dummies add
+junction area on BUS, so the integrator's own leakage from BUS at ff rose to 1.0 pA on the extraction,
+which reads as 1% of a 100 pA detector. The three steps are recorded in doc/attempts/.
+
+## The whole bench judged a restarted measurement at ss
+
+With a larger Cf, the typical-code count at ss reached 238 and ran past the bench's change to condition
+1 at 260 us, so the judged DONE was condition 1's and the read error came out as 100%. The change now
+comes at 290 us, which leaves room for a count of 260.
+
+## The trim-range read started before BUS had settled
+
+The first trim-range deck read the ramp from 3 us after the reset release, while BUS was still
+recovering with a time constant of about 1 us, and Cf at code 0 read 2.4% low. The reset now opens at
+2 us and the ramp is read from 8.25 us to 14.25 us.
+
+## Drawing the integrator
+
+- `magic::gencell` in batch Magic needs a box after `load`, and it places the device's guard-ring
+  contact box at the cursor rather than its bounding box. The scripts generate a device, delete the
+  instance and place it again from its measured box.
+- Magic's cap_mim_m3_1 generator stops at 2 um, while the unit plate is 1.21 um and rule capm.1 allows
+  1 um. The unit plates are painted by the script, and LVS checks every plate's size.
+- Magic keeps unrelated metal3 1.34 um from a MIM (capm.11), which sets the 3.2 um plate pitch together
+  with the via tab under each plate.
+- A metal4 riser from TOP left a 0.07 um notch to a plate's metal4 on the same net (met4.2). The riser
+  was widened to join it.
+- Metal3 needs 0.24 um2, so the via stack from BUS to metal4 uses 0.6 um pads of its own.
+- A guard-ringed pfet brings its own n-well, which came 1.245 um from the OTA's n-well (nwell.2a asks
+  1.27 um). The inverter of the reset switch was moved 0.1 um.
+- A VSS via pad on a 0.23 um guard-ring strip left a 5 nm metal1 slot beside a source strap (met1.2).
+  The strap now runs to the pad's far edge.
