@@ -158,8 +158,9 @@ signoff/pending.
      - The extracted array is about 5% larger than its schematic, because Magic adds about 4.3% of every
        plate from the capm edge to the bottom plate, and code 0 at ss came within 2% of the trim target.
      - serious
-     - The fixed plate was shrunk to 4.735 um so the drawn cell gives 50.0 fF at code 0 at tt, and the
-       datasheet's LSB is the extracted 2.0 fF.
+     - The fixed plate was shrunk to 4.735 um so the drawn cell gave 50.0 fF at code 0 at tt, and the
+       datasheet's LSB is the extracted 2.0 fF. With the dummy-compensated reset the plate is 4.755 um
+       (50.6 fF), which centres the untrimmed reads as far as the 67 fF row at code 8 allows.
      - trim-range bench on the extraction at every corner.
    * - D2
      - The bit-0 series node carries about 1.4 fF of wiring, so bit 0 is 6% to 9% light against the

@@ -8,6 +8,7 @@ foreach stale [glob -nocomplain *.mag] {
 }
 
 drc off
+source [file join $layout_dir draw.tcl]
 source [file join $layout_dir ota.tcl]
 source [file join $layout_dir trim_array.tcl]
 
@@ -63,25 +64,14 @@ proc integrator_draw {gds_file} {
     units internal
 
     # DRAWING HELPERS
-    set rect {{layer x1 y1 x2 y2} {
-        box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {expr {round($v * 200)}}]
-        paint $layer
-    }}
+    set rect {{layer x1 y1 x2 y2} {paint_rect $layer $x1 $y1 $x2 $y2}}
     # Metal3 and metal4 pads are 0.6 um square to meet their minimum area
     set via {{types x y} {
         foreach type $types {
-            set layers [dict get {
+            paint_via [dict get {
                 via1 {metal1 0.32 metal2 0.32 via1 0.26}
                 via2 {metal2 0.37 metal3 0.6 via2 0.28}
-                via3 {metal3 0.6 metal4 0.6 via3 0.32}} $type]
-            foreach {layer size} $layers {
-                set half [expr {round($size * 100)}]
-                set cx [expr {round($x * 200)}]
-                set cy [expr {round($y * 200)}]
-                box values [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
-                paint $layer
-            }
+                via3 {metal3 0.6 metal4 0.6 via3 0.32}} $type] $x $y
         }
     }}
 
@@ -229,20 +219,7 @@ proc integrator_draw {gds_file} {
         IBIAS metal1 $left 31.93 [expr {$left + 0.3}] 32.19 \
         VDD   metal1 $left [expr {$top - 0.6}] [expr {$left + 0.3}] $top \
         VSS   metal1 $left $vss_low [expr {$left + 0.3}] $vss_high
-    set index 0
-    foreach {name layer x1 y1 x2 y2} $ports {
-        box values {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 200)}}]
-        label $name center $layer
-        port make [incr index]
-        lappend lines [format "port %-6s %-7s label at (%.3f, %.3f)" $name $layer \
-            [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    }
-
-    select top cell
-    set bbox [lmap v [box values] {expr {$v / 200.0}}]
-    puts "integrator bounding box (um): $bbox"
-    puts [join $lines \n]
-    select clear
+    label_ports integrator $ports
 
     file mkdir [file dirname $gds_file]
     gds write $gds_file

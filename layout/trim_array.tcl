@@ -24,22 +24,12 @@ proc trim_array_draw {} {
     box values 0 0 0 0
 
     # DRAWING HELPERS
-    set rect {{layer x1 y1 x2 y2} {
-        box values {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 200)}}]
-        paint $layer
-    }}
+    set rect {{layer x1 y1 x2 y2} {paint_rect $layer $x1 $y1 $x2 $y2}}
     set via {{type x y} {
-        set layers [dict get {
+        paint_via [dict get {
             via1 {metal1 0.32 metal2 0.32 via1 0.26}
             via2 {metal2 0.37 metal3 0.33 via2 0.28}
-            via3 {metal3 0.38 metal4 0.33 via3 0.32}} $type]
-        foreach {layer size} $layers {
-            set half [expr {round($size * 100)}]
-            set cx [expr {round($x * 200)}]
-            set cy [expr {round($y * 200)}]
-            box values [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
-            paint $layer
-        }
+            via3 {metal3 0.38 metal4 0.33 via3 0.32}} $type] $x $y
     }}
     # The generators shift the diffusion off the cell origin by a one-sided gate contact,
     # so every device is placed by the center of its diffusion.
@@ -308,19 +298,9 @@ proc trim_array_draw {} {
     dict set ports VREFB [list metal2 [expr {$c2 + 0.35}] $y_bottom [expr {$c2 + 0.65}] [expr {$y_bottom + 0.3}]]
     dict set ports VDD [list metal1 $x_left [expr {$y_p + 0.95}] [expr {$x_left + 0.3}] [expr {$y_p + 1.45}]]
     dict set ports VSS [list metal1 $x_left $y_bottom [expr {$x_left + 0.3}] [expr {$y_n - 1.1}]]
-    set index 0
+    set ordered {}
     foreach name {TOP BOT RST TRIM3 TRIM2 TRIM1 TRIM0 VREFB VDD VSS} {
-        lassign [dict get $ports $name] layer x1 y1 x2 y2
-        box values {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 200)}}]
-        label $name center $layer
-        port make [incr index]
-        lappend labels [format "port %-6s %-7s label at (%.3f, %.3f)" $name $layer \
-            [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        lappend ordered $name {*}[dict get $ports $name]
     }
-
-    select top cell
-    set bbox [lmap v [box values] {expr {$v / 200.0}}]
-    puts "trim_array bounding box (um): $bbox"
-    puts [join $labels \n]
-    select clear
+    label_ports trim_array $ordered
 }

@@ -6,10 +6,10 @@ macro on a single 1.62 V to 1.98 V supply, for 0 C to 70 C. A read is a count of
 integrator to rise 0.3 V, and four reads with the selects disabled in turn let the test software remove
 the leakage of the switch array.
 
-Figures below are from the CI run of commit db8d4d5 (2026-12-24), the run named in the README's
-results table, simulated on the schematic with the kit's models. The count, trim code and residual
-gain are from that run's whole and trim logs. No layout has been drawn yet, so no figure is from an extracted
-netlist, and the macro's area is not known yet.
+Figures below are from the CI run of commit 3878e82 on a clean clone (2026-12-24), the run named in the
+README's results table, with the kit's models. The integrator is simulated from its Magic extraction and
+every other block from its schematic. The count, trim code and residual gain are from that run's whole
+and trim logs. The README's table gives the same rows on the schematic alone.
 
 ## Operation
 
@@ -32,8 +32,8 @@ column line, and n = 16. The test software forms I_D = I4 - k I3 - k I2 + k^2 I1
 leaves I_D plus J/16 and a small row-leakage difference, and removes leakage common to every condition
 to 1/256 of itself.
 
-A count converts to a current as I = Cf x 0.3 V / (COUNT x 1 us) x G, with Cf = 48 fF + 1.6 fF x TRIM
-and G the residual gain that production trim records. A condition that times out is an upper bound,
+A count converts to a current as I = Cf x 0.3 V / (COUNT x 1 us) x G, with Cf = 50 fF + 2.0 fF x TRIM
+and G the residual gain that production trim records (the applied 100 pA over the trimmed read). A condition that times out is an upper bound,
 never a current. It enters I_D as zero and flags the result, with the bound that it allows. Below about
 60 C conditions 1 and 3 carry only femtoamps and time out at every timeout code, so conditions 1 to 3
 run at the 32768-cycle timeout and a read takes at least 98 ms a detector and step.
@@ -51,7 +51,7 @@ run at the 32768-cycle timeout and a read takes at least 98 ms a detector and st
 | ROW[3:0], COL[3:0] | in | logic | detector address, PIX index = 16 ROW + COL |
 | ROW_DIS, COL_DIS | in | logic | select disables that give the four conditions |
 | STEP[2:0] | in, static | logic | reverse bias 50 mV x STEP, 1 to 5 specified |
-| TRIM[3:0] | in, static | logic | Cf = 48 fF + 1.6 fF x TRIM, typical code 8 |
+| TRIM[3:0] | in, static | logic | Cf = 50 fF + 2.0 fF x TRIM, typical code 8 |
 | TIMEOUT[1:0] | in, static | logic | 64, 1024, 8192 or 32768 cycles |
 | PIX[255:0] | analog | 0 V to 1 V | detector pads, row-major |
 | DETCOM | analog out | 0.40 V | detector common |
@@ -64,28 +64,50 @@ run at the 32768-cycle timeout and a read takes at least 98 ms a detector and st
 
 | Parameter | Condition | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| Count for 100 pA | 250 mV, TRIM 8 | 181 | | | cycles |
-| Read error at 100 pA | 250 mV, TRIM 8, against the current delivered to BUS | 0.71 | 16.4 | 23.8 | % |
-| Production trim code | 100 pA, 250 mV, count nearest 180 | 8 (181 cycles, residual gain 0.993) | | | |
-| Read error after trim | 50 mV, trimmed code and residual gain | 0.56 | | | % |
-| Column node from the ideal tap | 100 pA, worst of 20 mismatch samples | 5.20 | 5.19 | 5.21 | mV |
-| Detector bias from the step | 100 pA, worst of 20 mismatch samples | 5.14 | 5.19 | 5.12 | mV |
+| Count for 100 pA | 250 mV, TRIM 8 | 200 | 235 | 163 | cycles |
+| Read error at 100 pA | 250 mV, TRIM 8, against the current delivered to BUS | -1.06 | -15.8 | +17.9 | % |
+| Production trim code | 100 pA, 250 mV, count nearest 180 | 5 (182 cycles, residual gain 1.011) | | | |
+| Read error after trim | 50 mV, trimmed code and residual gain | 0.05 | | | % |
+| Column node from the ideal tap | 100 pA, worst of 20 mismatch samples | 4.49 | 4.46 | 4.52 | mV |
+| Detector bias from the step | 100 pA, worst of 20 mismatch samples | 5.83 | 5.81 | 5.86 | mV |
 | Column lines from their level | end of each reset, worst line | 0.33 | 0.47 | 0.32 | mV |
 | Leakage into BUS, every switch off | | 0.021 | | | pA |
-| Integrator phase margin, reset | TRIM 15, worse of conditions 1 and 4 | 68.9 | 70.2 | 67.1 | deg |
-| Integrator phase margin, integrating | TRIM 15, worse of conditions 1 and 4 | 82.5 | 82.4 | 82.6 | deg |
-| OTA DC gain | | 72.2 | 73.9 | 68.9 | dB |
-| Effective Cf | TRIM 8 | 62.2 | | | fF |
+| Integrator phase margin, reset | TRIM 15, worse of conditions 1 and 4 | 68.6 | 70.1 | 66.9 | deg |
+| Integrator phase margin, integrating | TRIM 15, worse of conditions 1 and 4 | 82.2 | 82.0 | 82.4 | deg |
+| Drawn integrator alone, reset | TRIM 15, 76 fF bus of condition 1 | 68.9 | 70.3 | 67.2 | deg |
+| OTA DC gain | | 72.1 | 73.9 | 68.8 | dB |
+| Effective Cf | TRIM 0 | 50.6 | 58.3 | 43.3 | fF |
+| Effective Cf | TRIM 8 | 66.7 | 78.4 | 55.8 | fF |
+| Effective Cf | TRIM 15 | 80.5 | 95.9 | 66.6 | fF |
+| Worst trim bit from its binary weight | | 7.9 | 7.7 | 8.6 | % |
+| Reset pedestal | TRIM 8 | 0.08 | 0.05 | 0.75 | mV |
 | Comparator offset | worst of 20 mismatch samples | -1.62 | | | mV |
 | Comparator decision | 1 mV overdrive | 12.9 | 17.7 | 10.1 | ns |
 | Supply current | reading 100 pA | 6.4 | | | uA |
 
+The reset pedestal at ss and ff is from `signoff sim signoff/birch_sieve.toml integrator_ramp --corner
+CORNER` on the same design (commit b2f3d0e), since the sign-off runs that bench at tt alone. The drawn
+cell's own figures come from signoff/integrator.toml in the same CI run.
+
 The read error at the typical code is large at ss and ff because the kit's MIM capacitance moves by
-about +16% and -14% at its corners, which only trim removes. The specification's 12% at every corner is
-not met and stands on the pending list.
+about +18% and -16% at its corners, which only trim removes. The fixed plate is sized so that the two
+corners err as evenly as the 67 fF limit on Cf at code 8 allows. The specification's 12% at every corner
+is not met. Three attempts are recorded in doc/attempts, and the row stands on the pending list as out
+of reach.
 
 The integrator noise has not been estimated yet. ngspice has no periodic noise analysis, so the
 estimate will come from .noise on the integrator in each phase.
+
+## Layout
+
+The integrator is one Magic cell of 74.9 um x 47.1 um (3528 um2), drawn by layout/integrator.tcl. The OTA
+is on the left, with its input pair interdigitated over two rows and dummies at both ends. The trim
+array is on the right: nine equal unit plates on a common centroid inside a ring of 16 dummy plates,
+the fixed plate beside them, and the bottom-plate switches below. The reset switch and its dummy sit in
+the channel between the two, beside BUS. The rest of the macro is not drawn yet, so its area is not
+known.
+
+![Drawn integrator](plots/integrator_layout.png)
 
 ## Curves
 
@@ -100,7 +122,8 @@ Loop gain of the integrator at TRIM 15 and tt, in reset and while integrating, w
 condition 1 (lightest bus) and condition 4.
 
 Both plots were made by `python3 doc/plots/plots.py` from the tt decks of `signoff run` on commit
-400aa0d, whose whole and stability decks simulate the same circuit as the run above.
+400aa0d, on the first cut's schematic, before the array and the reset switch changed. The layout
+picture is made by `$PYTHON_EXE doc/plots/layout.py` from build/layout/integrator.gds.
 
 ## Test software
 

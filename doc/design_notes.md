@@ -99,7 +99,9 @@ bits grew by about 8% and the fixed plate by about 5%.
 We shrank the fixed plate from 4.85 um to 4.735 um, so the drawn cell gives 50.0 fF at code 0, and took
 the extracted bits as the datasheet's LSB of 2.0 fF. The test software and the whole bench convert counts
 with Cf = 50 fF + 2.0 fF x TRIM. On the extraction the trim-range bench gives 50.0 fF and 80.0 fF at codes
-0 and 15 at tt, 66.6 fF at code 15 at ff and 57.6 fF at code 0 at ss.
+0 and 15 at tt, 66.6 fF at code 15 at ff and 57.6 fF at code 0 at ss. The plate became 4.755 um once
+the reset pedestal was removed (next notes), so that the untrimmed reads at ss and ff err as evenly as
+the 67 fF limit on Cf at code 8 allows. It then gives 50.6 fF at code 0 and 66.7 fF at code 8 at tt.
 
 The series node of bit 0 carries about 1.4 fF to VSS and the plate nets, so bit 0 is 6% to 9% light
 against the other bits (bit weights 1.06 to 1.09 LSB per LSB). This is within the 10% of the bit-weight

@@ -108,3 +108,21 @@ build/runs/leakage_b_CORNER and build/runs/comparator_a_CORNER. The three whole 
 together, and CORNER is tt, ss and ff in turn. The sizing runs were plain `ngspice -b` runs of the ramp
 bench's decks from attempt a with the cell netlist edited, in build/runs/debug_pedestal, and are
 not kept in the project.
+
+## As landed, on the extracted integrator
+
+The design of this attempt landed with the array resized for the drawn cell. The extraction adds about
+5% to the array, so the test software's Cf became 50 fF + 2.0 fF x TRIM and the fixed plate 4.755 um,
+the largest that keeps Cf at code 8 within the 67 fF of the project row integrator_cf_typical at tt.
+The CI run of commit 3878e82 on a clean clone (`bash .ci/run`) gives, on the extracted integrator:
+
+| Corner | count4 | Array current | Read current | read_error_pct | Signed |
+|---|---|---|---|---|---|
+| tt | 200 | 100.06 pA | 99.00 pA | 1.06 | -1.06% |
+| ss | 235 | 100.03 pA | 84.26 pA | 15.77 | -15.77% |
+| ff | 163 | 103.06 pA | 121.47 pA | 17.86 | +17.86% |
+
+This is the best figure of the three attempts on the design as it stands, 17.9% at ff, and the row
+stays pending. The pedestal on the extraction is 0.08, 0.05 and 0.75 mV at tt, ss and ff, and the
+integrator's own leakage from BUS at ff is 1.0 pA, against 0.57 pA on the schematic.
+
