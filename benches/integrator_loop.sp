@@ -20,7 +20,7 @@ IINJECT VSS INN dc 0 ac 0
 
 * LOADS
 * Condition 1's bus, the lightest: 70 fF of wire and the junctions of 16 off column switches, 76 fF
-* in an .ac run of the switch array at tt. OUT carries the comparator's input with its clock high
+* in an .ac run, outside CI, of the stability bench's condition-1 array at tt. OUT carries the comparator's input with its clock high
 * (sampling switches off, the lighter load) and 10 fF of wire.
 CBUS BUS 0 76f
 COUT OUT 0 12f

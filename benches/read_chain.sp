@@ -74,14 +74,7 @@ i15 PIX15 DETCOM {neighbour_current}
 * BUS as in the switch array (700 um of met3); the other 15 columns' off switches add under 10 fF.
 cwbus BUS VSS 70f
 cdecision_load CMP VSS 5f
-cw_TRIM0 TRIM0 VSS 10f
-cw_TRIM1 TRIM1 VSS 10f
-cw_TRIM2 TRIM2 VSS 10f
-cw_TRIM3 TRIM3 VSS 10f
-cw_RST RST VSS 10f
-cw_VSTEP VSTEP VSS 30f
-cw_OUT OUT VSS 10f
-cw_CLK_CMP CLK_CMP VSS 10f
+.include $ROOT/benches/short_nets.spice
 
 * GATE LEVELS behind 1 kOhm, where the kit buffers hold rails in the macro
 vrow0 ROW0_SOURCE 0 {0}

@@ -53,18 +53,28 @@ proc deck_name {kind code step} {
     return "${kind}_code${code}_step$step"
 }
 
+# A pattern that no longer matches the deck would leave every read at the deck's own settings, so
+# each one must replace exactly one place.
+proc replace_once {body pattern replacement} {
+    if {[regsub -all $pattern $body $replacement body] != 1} {
+        puts stderr "trim: the deck has not exactly one '$pattern'"
+        exit 1
+    }
+    return $body
+}
+
 proc write_deck {kind code step} {
     global header netlist run_dir whole chain
     set name [deck_name $kind $code $step]
     if {$kind eq "chain"} {
         set body [expand [join [lrange [split $chain \n] 1 end] \n]]
-        set body [regsub {\.param step=5 trim=8} $body ".param step=$step trim=$code"]
+        set body [replace_once $body {\.param step=5 trim=8} ".param step=$step trim=$code"]
         set title "Birch-sieve trim read on the read chain, code $code, step $step"
     } else {
         set body [expand [join [lrange [split $whole \n] 1 end] \n]]
-        set body [regsub {\.param step=5 trim=8} $body ".param step=$step trim=$code"]
-        set body [regsub {t_stop=380u} $body {t_stop=260u}]
-        set body [regsub {conditions=2} $body {conditions=1}]
+        set body [replace_once $body {\.param step=5 trim=8} ".param step=$step trim=$code"]
+        set body [replace_once $body {t_stop=380u} {t_stop=260u}]
+        set body [replace_once $body {conditions=2} {conditions=1}]
         set title "Birch-sieve whole-circuit read, code $code, step $step"
     }
     set file [open [file join $run_dir $name.sp] w]

@@ -1,7 +1,7 @@
 Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at the 64-cycle timeout
 * Pixel 89 (row 5, column 9) carries 100 pA. At t_change the tester disables both selects and lowers the
 * timeout, which restarts the running measurement; only the DONE after that change is judged for condition 1.
-* t_change leaves room for a condition-4 count of 260, above the 240 of the typical code at ss.
+* t_change leaves room for a condition-4 count of 260, above the 235 of the typical code at ss.
 
 .include $ROOT/benches/detectors.spice
 .include $ROOT/netlist/switch_array.spice

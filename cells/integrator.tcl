@@ -126,7 +126,7 @@ append sch [sch_ports [list iopin {TOP BOT} ipin {RST TRIM3 TRIM2 TRIM1 TRIM0} i
 
 # FIXED PART
 append sch [sch_note -200 -420 "FIXED PART"]
-append sch [mim C0 -200 -300 TOP BOT 4.755 "one 48.1 fF plate, the least perimeter, so the least spread over the cap corners; 50.4 fF once extracted"]
+append sch [mim C0 -200 -300 TOP BOT 4.755 "one 48.1 fF plate, the least perimeter, so the least spread over the cap corners; Cf 50.6 fF at code 0 once extracted"]
 
 # BINARY BITS
 # Every bit is built from equal 3.7 fF unit plates, so bit weights hold at every cap corner. The layout

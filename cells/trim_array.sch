@@ -18,7 +18,7 @@ T {FIXED PART} -200 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=C0 model=cap_mim_m3_1 W=4.755 L=4.755 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -330 0 0 {name=l71 lab=TOP}
 C {devices/lab_pin.sym} -200 -270 0 0 {name=l72 lab=BOT}
-T {one 48.1 fF plate, the least perimeter, so the least spread over the cap corners; 50.4 fF once extracted} -110 -260 0 0 0.2 0.2 {}
+T {one 48.1 fF plate, the least perimeter, so the least spread over the cap corners; Cf 50.6 fF at code 0 once extracted} -110 -260 0 0 0.2 0.2 {}
 T {BINARY BITS} 400 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=C3A model=cap_mim_m3_1 W=1.21 L=1.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -330 0 0 {name=l73 lab=TOP}

@@ -18,7 +18,12 @@ proc core_wire_loads {size} {
     foreach net [concat [names COLSEL $size] [names CLAMPSEL $size] [names STEPSEL 8]] {
         append text "cw_$net $net VSS 20f\n"
     }
-    append text "* Short nets between the integrator, the comparator and their drivers.\n"
+    append text [core_short_nets]
+    return $text
+}
+
+proc core_short_nets {} {
+    set text "* Short nets between the integrator, the comparator and their drivers.\n"
     foreach {net value} {TRIM0 10f TRIM1 10f TRIM2 10f TRIM3 10f RST 10f VSTEP 30f OUT 10f CLK_CMP 10f} {
         append text "cw_$net $net VSS $value\n"
     }
