@@ -37,8 +37,9 @@ Two runs of the same design. The schematic column is from `signoff sim signoff/b
 --schematic --corner CORNER` on commit 9d58bb9 (2026-12-24), with every block on its schematic. The
 extracted column is from the CI run of commit 3878e82 on a clean clone (`bash .ci/run`, 2026-12-24,
 13 minutes on 8 cores, SIGNOFF OPEN for signoff/birch_sieve.toml and SIGNOFF PASS for
-signoff/integrator.toml), taken from its build/signoff/NAME/spec/table.md files. The CI run of commit 8688015, which changed only
-documents and the layout scripts' shared helpers (the same GDS), gave the same figures. There the integrator is
+signoff/integrator.toml), taken from its build/signoff/NAME/spec/table.md files. The CI runs of commits 8688015 and 59ee67a, which
+changed only documents, the layout scripts' shared helpers (the same GDS) and the trim search's checks
+on its decks, gave the same figures. There the integrator is
 simulated from its Magic extraction and every other block from its schematic. Corners are tt (1.8 V,
 27 C), ss (1.62 V, 0 C, cap high) and ff (1.98 V, 70 C, cap low). Each figure is the worst corner, named
 beside it.
@@ -96,8 +97,8 @@ The tests and the full sign-off, as CI runs them:
 tcltest suite under tests/, and then runs `signoff run` on every configuration in signoff/: the macro
 (signoff/birch_sieve.toml) and the drawn integrator (signoff/integrator.toml, with DRC, LVS, extraction
 and its loop bench). CI (`.ci/run`) calls it after checking the tools. The whole CI run took 13 minutes
-on 8 cores on a clean clone of commit 3878e82 and 16 minutes on commit 8688015, most of it in the
-whole-circuit runs and the trim search.
+on 8 cores on a clean clone of commit 59ee67a (with an empty HOME), most of it in the whole-circuit runs
+and the trim search.
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each
 block's shortest bench at the crossings of the ranges (outside CI). The datasheet's plots are made by

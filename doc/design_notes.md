@@ -164,3 +164,10 @@ recovering with a time constant of about 1 us, and Cf at code 0 read 2.4% low. T
   1.27 um). The inverter of the reset switch was moved 0.1 um.
 - A VSS via pad on a 0.23 um guard-ring strip left a 5 nm metal1 slot beside a source strap (met1.2).
   The strap now runs to the pad's far edge.
+
+## The drawn integrator's loop row waited for an undrawn mirror
+
+The first configuration of the drawn integrator listed the bias mirror as a second cell, so that its loop
+bench could bias the OTA as the macro does. The mirror has no layout, and the row pm_reset_drawn was
+judged "bias_mirror has no layout yet". The mirror's schematic now comes in as a [spice] include of that
+configuration, and the integrator is its only cell.
