@@ -15,7 +15,7 @@ GENERATORS := cells/array_column.tcl cells/bias_dac.tcl cells/bias_mirror.tcl ce
 	benches/detectors.tcl benches/column_selects.tcl benches/array_instance.tcl \
 	benches/logic.tcl benches/whole_pins.tcl
 
-.PHONY: all netlist rtl layout generated test check whole signoff crossings clean
+.PHONY: all netlist rtl layout generated test check whole signoff crossings flow clean
 
 all: netlist rtl layout
 
@@ -53,6 +53,10 @@ test: all
 # The whole-circuit read at the typical corner
 whole: all
 	signoff sim $(CONFIG) whole --corner tt
+
+# The logic through the stock OpenROAD flow, as the flow bench runs it; the run is in build/flow.
+flow:
+	tclsh flow/flow.tcl
 
 # Every configuration in signoff/ is run, and the target fails if any of them fails.
 signoff: all

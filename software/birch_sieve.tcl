@@ -12,6 +12,7 @@ namespace eval birch_sieve {
     variable limits {64 1024 8192 32768}
     variable rows 16
     variable columns 16
+    variable max_current 1e5    ;# pA, above a count of 1 at code 15 with the largest residual gain
 }
 
 # COUNTS
@@ -35,8 +36,13 @@ proc birch_sieve::check_count {count} {
     return [scan $count %d]
 }
 
+# A finite decimal number. Tcl's own number test passes Inf and NaN, so the form is matched instead.
+proc birch_sieve::is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 proc birch_sieve::check_residual {residual} {
-    if {![string is double -strict $residual] || $residual <= 0.5 || $residual >= 2.0} {
+    if {![is_number $residual] || $residual <= 0.5 || $residual >= 2.0} {
         return -code error -errorcode {BIRCH RESIDUAL} "residual gain '$residual' is not a number between 0.5 and 2"
     }
     return $residual
@@ -88,17 +94,23 @@ proc birch_sieve::condition_reading {record requested trim {residual 1.0}} {
 
 # CANCELLATION
 
-# I_D = I4 - k1 I3 - k2 I2 + k1 k2 I1. A timed-out condition enters as zero, flags the result and adds
-# its bound, times the size of its coefficient, to the error bound.
+# I_D = I4 - k1 I3 - k2 I2 + k1 k2 I1. A timed-out condition enters as zero and flags the result. It lies
+# somewhere between zero and its bound, so its weight's sign decides which side of I_D it widens: the
+# error lies between error_low and error_high, and error_bound is the larger side.
 proc birch_sieve::dark_current {readings args} {
     variable rows
     variable columns
+    variable max_current
     set k1 [expr {($columns - 1.0) / $columns}]
     set k2 [expr {($rows - 1.0) / $rows}]
     foreach {option value} $args {
         switch -- $option {
-            -k1 {set k1 $value}
-            -k2 {set k2 $value}
+            -k1 - -k2 {
+                if {![is_number $value] || $value < 0 || $value > 1} {
+                    return -code error -errorcode {BIRCH OPTION} "coefficient '$value' of $option is not a number from 0 to 1"
+                }
+                set [string range $option 1 end] $value
+            }
             default {return -code error -errorcode {BIRCH OPTION} "unknown option '$option'"}
         }
     }
@@ -107,7 +119,8 @@ proc birch_sieve::dark_current {readings args} {
     }
     set weights [list [expr {$k1 * $k2}] [expr {-$k2}] [expr {-$k1}] 1.0]
     set id 0.0
-    set bound 0.0
+    set low 0.0
+    set high 0.0
     set flags {}
     foreach reading $readings weight $weights cond {1 2 3 4} {
         set timed_out [expr {[dict exists $reading timed_out] && [dict get $reading timed_out]}]
@@ -118,21 +131,36 @@ proc birch_sieve::dark_current {readings args} {
             if {![dict exists $reading bound]} {
                 return -code error -errorcode {BIRCH MISSING} "timed-out condition $cond has no bound"
             }
-            set bound [expr {$bound + abs($weight) * [dict get $reading bound]}]
+            set bound [check_current [dict get $reading bound] "bound of condition $cond"]
+            if {$weight < 0} {
+                set low [expr {$low + $weight * $bound}]
+            } else {
+                set high [expr {$high + $weight * $bound}]
+            }
             lappend flags 1
             continue
         }
         if {![dict exists $reading current]} {
             return -code error -errorcode {BIRCH MISSING} "condition $cond has no current"
         }
-        set current [dict get $reading current]
-        if {![string is double -strict $current]} {
-            return -code error -errorcode {BIRCH CURRENT} "current '$current' of condition $cond is not a number"
-        }
+        set current [check_current [dict get $reading current] "current of condition $cond"]
         set id [expr {$id + $weight * $current}]
         lappend flags 0
     }
-    return [dict create id $id flags $flags flagged [expr {1 in $flags}] error_bound $bound]
+    return [dict create id $id flags $flags flagged [expr {1 in $flags}] \
+        error_low $low error_high $high error_bound [expr {max(-$low, $high)}]]
+}
+
+# A current or bound in pA: a finite number from 0 to the largest current a count can give
+proc birch_sieve::check_current {value what} {
+    variable max_current
+    if {![is_number $value]} {
+        return -code error -errorcode {BIRCH CURRENT} "$what, '$value', is not a finite number"
+    }
+    if {$value < 0 || $value > $max_current} {
+        return -code error -errorcode {BIRCH CURRENT} "$what, $value pA, is outside 0 to $max_current pA"
+    }
+    return $value
 }
 
 # Four tester records, in the order conditions 1 to 4, to a dark current.

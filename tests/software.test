@@ -84,17 +84,76 @@ test timeout-one {condition 1 timed out enters as zero with k1 k2 times its boun
         [dict get $result flags] [near [dict get $result error_bound] [expr {225.0/256 * 0.55}] 1e-12]
 } -result {1 {1 0 0 0} 1}
 
-test timeout-two {conditions 1 and 3 timed out} -body {
+test timeout-two {conditions 1 and 3 timed out widen opposite sides} -body {
     set result [birch_sieve::dark_current [list [timeout 0.55] [reading 2] [timeout 0.55] [reading 100]]]
     list [near [dict get $result id] [expr {100 - 15.0/16 * 2}] 1e-12] [dict get $result flags] \
-        [near [dict get $result error_bound] [expr {(225.0/256 + 15.0/16) * 0.55}] 1e-12] [dict get $result flagged]
-} -result {1 {1 0 1 0} 1 1}
+        [near [dict get $result error_low] [expr {-15.0/16 * 0.55}] 1e-12] \
+        [near [dict get $result error_high] [expr {225.0/256 * 0.55}] 1e-12] \
+        [near [dict get $result error_bound] [expr {15.0/16 * 0.55}] 1e-12] [dict get $result flagged]
+} -result {1 {1 0 1 0} 1 1 1 1}
 
 test timeout-three {conditions 1 to 3 timed out} -body {
     set result [birch_sieve::dark_current [list [timeout 0.55] [timeout 0.55] [timeout 0.55] [reading 100]]]
     list [near [dict get $result id] 100.0 1e-12] [dict get $result flags] \
-        [near [dict get $result error_bound] [expr {(225.0/256 + 2 * 15.0/16) * 0.55}] 1e-12]
-} -result {1 {1 1 1 0} 1}
+        [near [dict get $result error_low] [expr {-2 * 15.0/16 * 0.55}] 1e-12] \
+        [near [dict get $result error_high] [expr {225.0/256 * 0.55}] 1e-12] \
+        [near [dict get $result error_bound] [expr {2 * 15.0/16 * 0.55}] 1e-12]
+} -result {1 {1 1 1 0} 1 1 1}
+
+# Unequal bounds in both orders catch a bound put on the wrong side or under the wrong weight.
+test interval-order-a {bound 0.3 pA on condition 1 and 0.8 pA on condition 3} -body {
+    set result [birch_sieve::dark_current [list [timeout 0.3] [reading 2] [timeout 0.8] [reading 100]] -k1 0.5 -k2 0.25]
+    list [near [dict get $result error_low] -0.4 1e-12] [near [dict get $result error_high] 0.0375 1e-12] \
+        [near [dict get $result error_bound] 0.4 1e-12]
+} -result {1 1 1}
+
+test interval-order-b {bound 0.8 pA on condition 1 and 0.3 pA on condition 3} -body {
+    set result [birch_sieve::dark_current [list [timeout 0.8] [reading 2] [timeout 0.3] [reading 100]] -k1 0.5 -k2 0.25]
+    list [near [dict get $result error_low] -0.15 1e-12] [near [dict get $result error_high] 0.1 1e-12] \
+        [near [dict get $result error_bound] 0.15 1e-12]
+} -result {1 1 1}
+
+test interval-condition2 {condition 2 alone timed out widens the low side by k2 times its bound} -body {
+    set result [birch_sieve::dark_current [list [reading 1] [timeout 0.8] [reading 3] [reading 100]] -k1 0.5 -k2 0.25]
+    list [near [dict get $result error_low] -0.2 1e-12] [near [dict get $result error_high] 0.0 1e-12]
+} -result {1 1}
+
+# The case of the plan: code 5, every clamped condition at the 32768-cycle timeout
+test interval-records-two {conditions 1 and 3 timed out at 32768 cycles, code 5} -body {
+    set result [birch_sieve::read_detector [list [record 1 32768 1] [record 2 9000] [record 3 32768 1] [record 4 182]] 5]
+    set bound [expr {60.0e-15 * 0.3 / 32768e-6 * 1e12}]
+    list [near [dict get $result error_low] [expr {-15.0/16 * $bound}] 1e-9] \
+        [near [dict get $result error_high] [expr {225.0/256 * $bound}] 1e-9] \
+        [near [dict get $result error_bound] [expr {15.0/16 * $bound}] 1e-9] [format %.2f [dict get $result error_high]]
+} -result {1 1 1 0.48}
+
+test interval-records-three {conditions 1 to 3 timed out at 32768 cycles, code 5} -body {
+    set result [birch_sieve::read_detector [list [record 1 32768 1] [record 2 32768 1] [record 3 32768 1] [record 4 182]] 5]
+    list [format %.2f [dict get $result error_low]] [format %.2f [dict get $result error_high]]
+} -result {-1.03 0.48}
+
+# NON-FINITE AND OUT-OF-RANGE VALUES
+foreach {name value} {infinite Inf negative-infinite -Inf not-a-number NaN overflow 1e400 negative -1.0 too-large 2e5 \
+        text 12pA hexadecimal 0x10 empty {}} {
+    test current-$name "a current of '$value' fails with the software's own error" -body {
+        birch_sieve::dark_current [list [reading 1] [reading 2] [reading 3] [reading $value]]
+    } -returnCodes error -match glob -result "current of condition 4, *"
+    test bound-$name "a bound of '$value' fails with the software's own error" -body {
+        birch_sieve::dark_current [list [timeout $value] [reading 2] [reading 3] [reading 100]]
+    } -returnCodes error -match glob -result "bound of condition 1, *"
+}
+
+foreach {name value} {not-a-number NaN infinite Inf above-one 1.5 negative -0.1 text k} {
+    test coefficient-$name "a coefficient of '$value' fails" -body {
+        birch_sieve::dark_current [list [reading 1] [reading 2] [reading 3] [reading 100]] -k1 $value
+    } -returnCodes error -match glob -result "coefficient '$value' of -k1 *"
+}
+
+foreach {name value} {not-a-number NaN infinite Inf text fast} {
+    test residual-$name "a residual gain of '$value' fails" -body {
+        birch_sieve::count_to_current 180 8 $value
+    } -returnCodes error -match glob -result "residual gain '$value' *"
+}
 
 test timeout-as-current {a timed-out condition handed in as a current fails} -body {
     birch_sieve::dark_current [list [dict create timed_out 1 current 0.4 bound 0.55] [reading 2] [reading 3] [reading 100]]

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""Datasheet plots: re-runs the tt decks of the last `signoff run` with a `write` and plots the curves.
+"""Datasheet plots from the last `signoff run`: the model's reads against current at each corner with
+the whole circuit's points, the loop gain (the tt stability deck run again with a `write`), and the
+drawn integrator.
 
-Run from the project root after `signoff run signoff/birch_sieve.toml`:
-    python3 doc/plots/plots.py
-Needs numpy and matplotlib. The PNG files beside this script are its output.
+Run from the project root after `make check`, with a Python that has numpy, matplotlib and klayout:
+    build/venv/bin/python doc/plots/plots.py
+The PNG files beside this script are its output.
 """
 import os
 import shutil
 import subprocess
 import sys
+
+import re
 
 import matplotlib
 matplotlib.use("Agg")
@@ -84,31 +88,67 @@ def loop_gain():
     top.legend(fontsize=7)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("Integrator loop gain, trim code 15, tt (schematic)", fontsize=9)
+    top.set_title("Integrator loop gain, trim code 15, tt (extracted integrator)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "loop_gain.png"), dpi=80)
 
 
-def whole_read():
-    data = rerun("whole", "write plot.raw v(xdut.out) v(vth) v(xdut.rst) v(m_done)",
-                 edits=(("t_stop=350u", "t_stop=230u"),))
-    time = data["time"] * 1e6
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(time, data["v(xdut.out)"], label="OUT")
-    axis.plot(time, data["v(vth)"], label="VTH", linestyle="--")
-    axis.plot(time, data["v(xdut.rst)"] / 3, label="RST / 3", linewidth=0.7)
-    axis.plot(time, data["v(m_done)"] / 3, label="DONE / 3", linewidth=0.7)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_ylim(0, 1.1)
-    axis.legend(fontsize=7, loc="upper left")
-    axis.set_title("Whole circuit, condition 4, 100 pA at 250 mV, code 8, tt (schematic)", fontsize=9)
+def figures(text):
+    """The 'name = value' lines of a log."""
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def model_reads():
+    corners = ("tt", "ss", "ff")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
+    for corner, colour in zip(corners, ("C0", "C1", "C2")):
+        path = os.path.join(RUNS, "agree", corner, "command.log")
+        if not os.path.exists(path):
+            raise SystemExit(f"{path} is missing: run signoff first")
+        with open(path) as file:
+            text = file.read()
+        sweeps = re.findall(r"^sweep code (\d+) gain (\S+) current (\S+) pA count (\d+) read \S+ pA error (\S+)%$",
+                            text, re.M)
+        if len(sweeps) != 10:
+            raise SystemExit(f"{path}: expected 10 sweep lines, found {len(sweeps)}")
+        values = figures(text)
+        untrimmed, trimmed = sweeps[:5], sweeps[5:]
+        current = [float(line[2]) for line in untrimmed]
+        top.loglog(current, [int(line[3]) for line in untrimmed], "o-", color=colour, label=f"{corner}, code 8, model")
+        bottom.semilogx(current, [float(line[4]) for line in untrimmed], "o-", color=colour,
+                        label=f"{corner}, code 8, model")
+        bottom.semilogx([float(line[2]) for line in trimmed], [float(line[4]) for line in trimmed], "s--",
+                        color=colour, label=f"{corner}, code {trimmed[0][0]} trimmed, model")
+        top.loglog([100.0], [values["circuit_count"]], "x", color="black", markersize=9)
+        # the whole circuit's read with the test software's nominal Cf at code 8, 66 fF
+        circuit_read = 66e-15 * 0.3 / (values["circuit_count"] * 1e-6) * 1e12
+        bottom.semilogx([100.0], [(circuit_read / 100.0 - 1) * 100], "x", color="black", markersize=9)
+    top.plot([], [], "x", color="black", label="whole circuit, code 8")
+    top.set_ylabel("condition-4 count")
+    top.legend(fontsize=7)
+    bottom.axhline(0, color="grey", linewidth=0.5)
+    bottom.set_ylabel("read error (%)")
+    bottom.set_xlabel("detector current (pA), 250 mV")
+    bottom.legend(fontsize=6, ncol=2)
+    top.set_title("Reads against current at each corner (model; crosses: whole circuit)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(os.path.join(HERE, "whole_read.png"), dpi=80)
+    figure.savefig(os.path.join(HERE, "model_reads.png"), dpi=80)
+
+
+def layout():
+    import klayout.db  # noqa: F401  (loads the layout database before the view)
+    import klayout.lay as lay
+    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view = lay.LayoutView()
+    view.load_layout("build/layout/integrator.gds", 0)
+    view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(os.path.join(HERE, "integrator_layout.png"), 1400, 1100)
 
 
 if __name__ == "__main__":
     os.makedirs(WORK, exist_ok=True)
-    wanted = sys.argv[1:] or ["loop_gain", "whole_read"]
+    wanted = sys.argv[1:] or ["model_reads", "loop_gain", "layout"]
     for name in wanted:
         globals()[name]()

@@ -1,6 +1,7 @@
-Birch-sieve read chain: one column, the bias, the integrator and the comparator, counting to threshold
-* Condition 4 at row 5 of one column. The trim search reads this deck for each code in place of the
-* whole circuit; the selects hold static levels, and the reset opens on a clock edge as the sequencer's does.
+Birch-sieve model parameters: reset level, pedestal and ramp of the read chain
+* Condition 4 at row 5 of one column, with the selects at static levels and the reset opened on a clock
+* edge as the sequencer opens it. The model's bench reads the reset level, the pedestal, the effective Cf and
+* the column's current into BUS from it, one run for each code, step and detector current.
 
 .include $ROOT/benches/detectors.spice
 .include $ROOT/netlist/integrator_bus.spice
@@ -27,7 +28,10 @@ rrst RST_SOURCE RST_L 1k
 
 * READ CHAIN
 xcolumn VDD VSS ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
-+ PIX0 PIX1 PIX2 PIX3 PIX4 PIX5 PIX6 PIX7 PIX8 PIX9 PIX10 PIX11 PIX12 PIX13 PIX14 PIX15 COLSEL CLAMPSEL COL BUS VCLAMP array_column
++ PIX0 PIX1 PIX2 PIX3 PIX4 PIX5 PIX6 PIX7 PIX8 PIX9 PIX10 PIX11 PIX12 PIX13 PIX14 PIX15 COLSEL CLAMPSEL COL COLUMN_BUS
++ VCLAMP array_column
+* current from BUS into the column
+vsense BUS COLUMN_BUS 0
 xdac VREF STEPSEL0 STEPSEL1 STEPSEL2 STEPSEL3 STEPSEL4 STEPSEL5 STEPSEL6 STEPSEL7 VSTEP VCLAMP DETCOM VDD VSS bias_dac
 xmirror IREF IBIAS VSS bias_mirror
 xintegrator BUS VSTEP OUT RST TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VDD VSS integrator_bus
@@ -140,35 +144,41 @@ rtrim3 TRIM3_SOURCE TRIM3 1k
 
 .control
 set num_threads=1
-save v(CMP) v(RST) v(CLK) v(OUT)
+save v(OUT) v(BUS) v(VSTEP) v(VCLAMP) v(DETCOM) i(vsense)
 option method=gear
-tran 10n 300u 0 50n
 
-* COUNT
-* The sequencer samples CMP on rising edges only, so CMP is read just before each edge, never at its
-* own crossings: the latch output can glitch at an evaluation that decides low. A decision taken on
-* the falling edge n - 1/2 cycles after the release is sampled on rising edge n, where the counter
-* holds n - 1. CMP stays high from the first high decision on, so the edge is found by bisection.
-let t_release = 4.5u
-let low = 1
-let high = 295
-while low < high
-  let middle = floor((low + high) / 2)
-  let t_sample = t_release + middle * 1u - 20n
-  meas tran cmp_sample find v(CMP) at=$&t_sample
-  if cmp_sample gt half
-    let high = middle
-  else
-    let low = middle + 1
-  end
-end
-let t_sample = t_release + low * 1u - 20n
-meas tran cmp_last find v(CMP) at=$&t_sample
-if cmp_last gt half
-  let count = low - 1
-  echo count = $&count
-else
-  echo no decision before the end of the run
-end
+* DC CURRENT INTO THE COLUMN
+* Taken from the operating point, where BUS sits where the OTA holds it in integration too. Averaged
+* over the transient, i(vsense) reads about 5% high at tt, while the ramp agrees with the detector's
+* source, so the transient's average is never used as the reference.
+op
+let column_dc = i(vsense)
+set column_current = "$&column_dc"
+tran 10n 16.6u 0 20n
+
+* RESET LEVEL just before the release at 4.5 us
+meas tran reset_level find v(OUT) at=4.4u
+meas tran bus_reset find v(BUS) at=4.4u
+meas tran step_level find v(VSTEP) at=4.4u
+meas tran clamp_level find v(VCLAMP) at=4.4u
+meas tran detcom_level find v(DETCOM) at=4.4u
+
+* RAMP
+* Read from 5.75 us after the release, once BUS has recovered from it, over 6 us between clock edges.
+meas tran out_start find v(OUT) at=10.25u
+meas tran out_end find v(OUT) at=16.25u
+let out_slope = (out_end - out_start) / 6u
+
+* Start level: the ramp drawn back to the release
+let intercept = out_start - out_slope * 5.75u
+
+echo reset_level = $&reset_level
+echo bus_reset = $&bus_reset
+echo step_level = $&step_level
+echo clamp_level = $&clamp_level
+echo detcom_level = $&detcom_level
+echo out_slope = $&out_slope
+echo column_current = $column_current
+echo intercept = $&intercept
 .endc
 .end

@@ -1,0 +1,45 @@
+#!/usr/bin/env tclsh
+# The model against the whole circuit at one corner: the condition-4 count at 100 pA, 250 mV and
+# code 8. The whole-circuit run starts first and the block decks and the model run beside it.
+
+source [file join [file dirname [info script]] model_bench.tcl]
+
+# Long enough for the ss count of about 235 after the start-up cycles
+set whole [list whole_code8 [model::whole_deck 8 5 290u]]
+set channel [model::whole_start $whole]
+
+model::prepare
+set record [lindex [model::reads [list [list $model::selected_pixel 100e-12 5 8 3 4]]] 0]
+if {[dict get $record timed_out]} {model::fail "the model's condition 4 timed out"}
+set model_count [dict get $record count]
+
+# DATASHEET SWEEP
+# Condition-4 counts from 5 pA to 100 pA at code 8, and the same after production trim on the model
+# read with its residual gain; the error is against the detector current set in the model.
+set currents {5e-12 10e-12 20e-12 50e-12 100e-12}
+lassign [model::trim_search model::condition4_counts] trim_code trim_count
+set residual [expr {$model::applied_pa / [birch_sieve::count_to_current $trim_count $trim_code]}]
+set reads {}
+set gains {}
+foreach code [list 8 $trim_code] gain [list 1.0 $residual] {
+    foreach current $currents {
+        lappend reads [list $model::selected_pixel $current 5 $code 3 4]
+        lappend gains $gain
+    }
+}
+set records [model::reads $reads]
+foreach read $reads record $records gain $gains {
+    lassign $read pixel current step code
+    set read_pa [birch_sieve::count_to_current [dict get $record count] $code $gain]
+    puts [format "sweep code %d gain %.5f current %.1f pA count %d read %.4f pA error %.3f%%" $code $gain \
+        [expr {$current * 1e12}] [dict get $record count] $read_pa [expr {($read_pa / ($current * 1e12) - 1) * 100}]]
+}
+puts "model_trim_code = $trim_code"
+puts [format "model_residual_gain = %.5f" $residual]
+
+set result [dict get [model::whole_wait $channel $whole] whole_code8]
+set circuit_count [dict get $result count4]
+puts "model_count = $model_count"
+puts "circuit_count = $circuit_count"
+puts [format "circuit_array_current_pa = %.4f" [dict get $result array_current_pa]]
+puts [format "count_error_pct = %.4f" [expr {abs($model_count - $circuit_count) * 100.0 / $circuit_count}]]
