@@ -4,10 +4,9 @@ Design review
 The plan was reviewed before design started, by reviewers who had no part in it and who worked concrete
 cases through the requirements and the plan. A second reading of the plan later added case S1, and a
 review of the plan for the drawn integrator, the model and the logic flow added cases V1 to V5. The
-review of the first cut asked for the repairs T1 to T4, and drawing the integrator met cases D1 to D4.
+reviews of the first cut asked for the repairs T1 to T6, and drawing the integrator met cases D1 to D4.
 Each entry gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it. Where the run is not built yet, the entry says "open" and the item stands in
-signoff/pending.
+that covers it. Every entry is now covered by a run in CI.
 
 .. list-table::
    :header-rows: 1
@@ -128,13 +127,50 @@ signoff/pending.
    * - T4
      - The trim search read the whole circuit for every code and took 24 minutes of a 32-minute CI run.
      - serious
-     - The search reads a short read-chain deck (one column with its detectors, the bias, the integrator
-       and the comparator, counting to threshold as the sequencer does). Only the 50 mV read is a
-       whole-circuit run. At tt the chain counts 178 and 183 at codes 6 and 7 and the whole circuit
-       177 and 183. Both are 3 counts from 180 on the whole circuit, so the whole-circuit search, which
-       keeps the first of two equal candidates, would end at code 7 and the chain search ends at code 6.
-       The residual gain removes the difference.
-     - trim bench at tt; the whole-circuit reads at codes 6 and 7 were run once outside CI.
+     - The search runs on the real-number model, whose parameters come from the bench's own block decks,
+       and tries both bracketing codes. Two whole-circuit reads at the chosen code then run together:
+       100 pA at 250 mV gives the residual gain and 100 pA at 50 mV is read with it, so the model's own
+       error never enters the trimmed read. Until the model existed the search read a short read-chain
+       deck, which has left the project.
+     - trim bench at tt.
+   * - T5
+     - The test software added the bound of every timed-out condition to one error bound with the size
+       of its weight, so conditions 1 and 3 timed out at 32768 cycles gave 1.01 pA. Their weights have
+       opposite signs, and each condition lies between zero and its bound.
+     - medium
+     - dark_current returns the signed interval (error_low, error_high) and error_bound as its larger
+       side: at code 5, -0.52 pA to +0.48 pA with conditions 1 and 3 timed out, and -1.03 pA to +0.48 pA
+       with condition 2 as well.
+     - tcltest cases timeout-two, timeout-three, interval-order-a and -b (unequal bounds in both
+       orders), interval-condition2, interval-records-two and -three.
+   * - T6
+     - dark_current took a current of Inf and returned -Inf, and stopped with Tcl's own message on NaN,
+       because Tcl's number test passes both.
+     - medium
+     - Every current, bound, coefficient and residual gain must be a finite decimal number in its range,
+       or the call fails with the software's own error.
+     - tcltest cases current-*, bound-*, coefficient-* and residual-*.
+   * - V1
+     - A planted logic fault that writes the timeout compare as equality cannot be caught, because the
+       counter starts at zero and passes every value, so equality fires on the same edge as count >=
+       limit at every code.
+     - serious
+     - The logic fault leaves TIMEOUT out of the pin compare that restarts a measurement. The logic
+       bench checks that COUNT equals each limit exactly with TIMED_OUT set, and that a change of any
+       pin in any phase withdraws the result of the old pins.
+     - logic bench (row logic_bench); fault timeout_left_out_of_restart, which the bench counts as 540
+       failed checks.
+   * - V2
+     - A circuit fault that makes the row switches leakier cannot be seen by the agree bench, because
+       the model takes its leakage from block decks on the same patched netlist.
+     - serious
+     - The circuit fault is aimed at model_id_hot, whose reference is the detector current set in the
+       model, and the cancel bench trims on the four-condition I_D, so the hot leakage never folds into
+       the gain. The row switches placed from the reset switch (nfet_01v8_lvt, W 1.0 um, L 0.15 um) leak
+       1.31 pA each at the 100 pA level at ff and move the I_D ratio from 0.10 to 1.02. The same device at
+       the drawn W 0.42 um and L 0.5 um leaks 0.11 pA and moves it only to 0.17, which the cancellation
+       absorbs, so that slip is no fault here.
+     - fault row_switches_low_threshold on the cancel bench at ff.
    * - V3
      - Swapping two low trim bits changes none of the codes that the rows read, so a miswired array
        would pass.

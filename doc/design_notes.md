@@ -171,3 +171,49 @@ The first configuration of the drawn integrator listed the bias mirror as a seco
 bench could bias the OTA as the macro does. The mirror has no layout, and the row pm_reset_drawn was
 judged "bias_mirror has no layout yet". The mirror's schematic now comes in as a [spice] include of that
 configuration, and the integrator is its only cell.
+
+## The model's column current read 5% high from the transient
+
+The first integrator block deck took the current from BUS into the column as the average of its sense
+source over the ramp, and at tt it read 104.9 pA for a 100 pA detector whose array adds femtoamps. The
+operating point gives 100.04 pA, and the ramp's slope agrees with 100 pA on the extracted 66.6 fF. The
+average carries the clock-edge spikes of BUS into the column line, so the deck now takes the DC current
+from an operating point before the transient, where BUS sits at the same level as in integration.
+
+## The OTA's gain read low over a wide sweep
+
+The OTA deck first took the open-loop gain over 0.2 mV either side of the offset, where OUT swings by
+more than 1 V and the cascodes leave saturation, and read 2690 at tt. Over 10 uV either side it reads
+7600 (77.6 dB) at OUT near the reset level. The stability bench's 68.8 dB DC gain is the reset loop's,
+with the reset switch and the bus in the loop.
+
+## Row-switch leakage is not the sense current into the pixel
+
+The array deck first took each row switch's leakage as the current through a sense source into its
+pixel. At ff the pixel-side junction draws about 70 fA to the substrate, more than the channel carries,
+so the figure came out negative and said nothing about BUS. The deck now reads only currents leaving
+BUS: eight columns float all their pixels at one current each, a ninth holds its pixels at the bus level
+(no channel current, so its current is the line's own J), a tenth has row 0 on with no source current
+(the selected pixel's own junction, which no condition cancels), and the last is clamped off BUS.
+
+## The first circuit fault was absorbed by the cancellation
+
+Row switches drawn as nfet_01v8_lvt at the drawn W 0.42 um and L 0.5 um leak 0.11 pA each at the 100 pA
+level at ff, against 0.04 pA, and moved the model's I_D ratio only from 0.10 to 0.17, because four-
+condition cancellation removes most of it. At L 0.15 um they leak 0.76 pA. The planted fault places the
+row switches from the reset switch (nfet_01v8_lvt, W 1.0 um, L 0.15 um), which leak 1.31 pA each and move
+the ratio to 1.02, just above the row's limit of 1.
+
+## Icarus limits met by the model
+
+Icarus 13 has no associative arrays and no unpacked array parameters, so the model's parameters are
+a generated package of scalar localparams and functions with a case per step and table point. The
+word `table` is reserved (UDP tables) and cannot name a function. The first model ran 31,000 cycles a
+second because the array summed every leakage path on each half cycle as the bus level moved; the sum
+now follows only the selects and the detectors, and the model runs about 100,000 cycles a second.
+
+## The datasheet plots lost their Python
+
+The plots script needs matplotlib, which neither the system Python nor $PYTHON_EXE has on this machine.
+The script now runs from a virtual environment in build/venv with numpy, matplotlib and klayout from
+PyPI, and makes the layout picture too.
