@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-RUNS = "build/signoff/birch_sieve/spec"
+RUNS = os.environ.get("BIRCH_SIEVE_RUNS", "build/signoff/birch_sieve/spec")
 WORK = "build/plots"
 HERE = os.path.dirname(os.path.abspath(__file__))
 
@@ -98,39 +98,53 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
+def read_log(bench, corner, name="command.log"):
+    path = os.path.join(RUNS, bench, corner, name)
+    if not os.path.exists(path):
+        raise SystemExit(f"{path} is missing: run signoff first")
+    with open(path) as file:
+        return file.read()
+
+
 def model_reads():
-    corners = ("tt", "ss", "ff")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
-    for corner, colour in zip(corners, ("C0", "C1", "C2")):
-        path = os.path.join(RUNS, "agree", corner, "command.log")
-        if not os.path.exists(path):
-            raise SystemExit(f"{path} is missing: run signoff first")
-        with open(path) as file:
-            text = file.read()
+    for corner, colour in zip(("tt", "ss", "ff"), ("C0", "C1", "C2")):
+        text = read_log("agree", corner)
         sweeps = re.findall(r"^sweep code (\d+) gain (\S+) current (\S+) pA count (\d+) read \S+ pA error (\S+)%$",
                             text, re.M)
         if len(sweeps) != 10:
-            raise SystemExit(f"{path}: expected 10 sweep lines, found {len(sweeps)}")
-        values = figures(text)
+            raise SystemExit(f"agree {corner}: expected 10 sweep lines, found {len(sweeps)}")
         untrimmed, trimmed = sweeps[:5], sweeps[5:]
-        current = [float(line[2]) for line in untrimmed]
-        top.loglog(current, [int(line[3]) for line in untrimmed], "o-", color=colour, label=f"{corner}, code 8, model")
-        bottom.semilogx(current, [float(line[4]) for line in untrimmed], "o-", color=colour,
-                        label=f"{corner}, code 8, model")
-        bottom.semilogx([float(line[2]) for line in trimmed], [float(line[4]) for line in trimmed], "s--",
-                        color=colour, label=f"{corner}, code {trimmed[0][0]} trimmed, model")
-        top.loglog([100.0], [values["circuit_count"]], "x", color="black", markersize=9)
-        # the whole circuit's read with the test software's nominal Cf at code 8, 66 fF
-        circuit_read = 66e-15 * 0.3 / (values["circuit_count"] * 1e-6) * 1e12
-        bottom.semilogx([100.0], [(circuit_read / 100.0 - 1) * 100], "x", color="black", markersize=9)
-    top.plot([], [], "x", color="black", label="whole circuit, code 8")
-    top.set_ylabel("condition-4 count")
+        top.loglog([float(line[2]) for line in untrimmed], [int(line[3]) for line in untrimmed], "o-", color=colour,
+                   label=f"{corner}, model")
+        top.loglog([100.0], [figures(text)["circuit_count"]], "x", color="black", markersize=9)
+
+        # At ff conditions 1 to 3 count, so the cancel bench's four-condition I_D is the read. At tt and
+        # ss they time out, and I_D is the condition-4 read.
+        if corner == "ff":
+            points = re.findall(r"^step 5 detector (\S+) pA read (\S+) pA flags \d+ ratio \S+$",
+                                read_log("cancel", "ff"), re.M)
+            if len(points) != 5:
+                raise SystemExit(f"cancel ff: expected 5 step-5 lines, found {len(points)}")
+            current = [float(point[0]) for point in points]
+            error = [(float(point[1]) / float(point[0]) - 1) * 100 for point in points]
+            label = "ff, model, four-condition I_D"
+        else:
+            current = [float(line[2]) for line in trimmed]
+            error = [float(line[4]) for line in trimmed]
+            label = f"{corner}, model, condition 4"
+        bottom.semilogx(current, error, "o-", color=colour, label=label)
+    trim = figures(read_log("trim", "tt"))
+    bottom.semilogx([100.0], [trim["read_error_pct"]], "x", color="black", markersize=9,
+                    label="tt, whole circuit, 50 mV (error size)")
+    top.plot([], [], "x", color="black", label="whole circuit")
+    top.set_ylabel("condition-4 count, code 8")
     top.legend(fontsize=7)
     bottom.axhline(0, color="grey", linewidth=0.5)
-    bottom.set_ylabel("read error (%)")
+    bottom.set_ylabel("read error after trim (%)")
     bottom.set_xlabel("detector current (pA), 250 mV")
-    bottom.legend(fontsize=6, ncol=2)
-    top.set_title("Reads against current at each corner (model; crosses: whole circuit)", fontsize=9)
+    bottom.legend(fontsize=7)
+    top.set_title("Reads against current at each corner", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "model_reads.png"), dpi=80)
 

@@ -8,7 +8,9 @@ the pixel at the commanded bias and integrates its current on a common-centroid 
 100 pA takes about 180 cycles of 1 MHz at the trimmed code. Four reads with the row and column selects
 disabled in turn give the switches' off-state leakage, and the test software removes it by
 four-condition cancellation. The integrator (OTA, reset switch and trim array) is drawn in Magic, and
-every bench simulates its extraction.
+every bench simulates its extraction. A real-number SystemVerilog model around the macro's own RTL, with
+its parameters from block decks at each corner, carries production trim and the hot cancellation
+records.
 
 ```
 VREF 1.0 V ── res_high_po string, 20 x 2 kOhm ──┬── tap 8 ──────────────── DETCOM 0.40 V
@@ -33,54 +35,57 @@ in [doc/design_notes.md](doc/design_notes.md), the review of the plan in
 
 ## Results
 
-Two runs of the same design. The schematic column is from `signoff sim signoff/birch_sieve.toml BENCH
---schematic --corner CORNER` on commit 9d58bb9 (2026-12-24), with every block on its schematic. The
-extracted column is from the CI run of commit 3878e82 on a clean clone (`bash .ci/run`, 2026-12-24,
-13 minutes on 8 cores, SIGNOFF OPEN for signoff/birch_sieve.toml and SIGNOFF PASS for
-signoff/integrator.toml), taken from its build/signoff/NAME/spec/table.md files. The CI runs of commits 8688015 and 59ee67a, which
-changed only documents, the layout scripts' shared helpers (the same GDS) and the trim search's checks
-on its decks, gave the same figures. There the integrator is
-simulated from its Magic extraction and every other block from its schematic. Corners are tt (1.8 V,
-27 C), ss (1.62 V, 0 C, cap high) and ff (1.98 V, 70 C, cap low). Each figure is the worst corner, named
-beside it.
+Every row of the specification, from the CI run of commit e97d709 on a clean clone (`bash .ci/run` with
+an empty HOME, 2026-12-24, 13 minutes on 8 cores): SIGNOFF OPEN for signoff/birch_sieve.toml, with only
+the out-of-reach row open, and SIGNOFF PASS for signoff/integrator.toml. Figures are from that run's
+build/signoff/NAME/spec/table.md. The integrator is simulated from its Magic extraction and every other
+analog block from its schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff
+(1.98 V, 70 C, cap low), and each figure is the worst corner, named beside it.
 
-| Row | Limit | Schematic | Extracted integrator | Status |
+| Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
-| Condition-4 current for 100 pA at 50 mV after production trim, error | at most 4% | 0.51% (code 6) | 0.05% (code 5) | met |
-| Condition-4 current for 100 pA at 250 mV, typical trim code, error, typical corner | at most 12% | 4.15% | 1.06% | met |
-| Condition-4 current for 100 pA at 250 mV, typical trim code, error | at most 12% | 25.6% ff (12.0% ss) | 17.9% ff (15.8% ss) | missed, pending (out of reach) |
-| Condition 1 at the shortest timeout raises the timeout flag | at least 1 | 1 | 1 | met |
-| Every column line from its commanded level at the end of each reset | at most 8 mV | 0.47 mV ss | 0.47 mV ss | met |
-| Supply current while reading 100 pA | at most 60 uA | 6.42 uA | 6.42 uA | met |
-| Column node from the ideal tap at 100 pA, worst of 20 mismatch samples | at most 8 mV | 5.21 mV ff | 4.52 mV ff | met |
-| Selected detector bias from the commanded step, worst of 20 mismatch samples | at most 8 mV | 5.19 mV ss | 5.86 mV ff | met |
-| Integrator phase margin in reset, trim code 15 | at least 55 deg | 67.5 deg ff | 66.9 deg ff | met |
-| Integrator phase margin while integrating, trim code 15 | at least 55 deg | 82.3 deg ss | 82.0 deg ss | met |
-| Drawn integrator alone, phase margin in reset, code 15, condition 1's bus | at least 55 deg | | 67.2 deg ff | met |
-| Model rows (I_D at 70 C, trim invariance, agreement with transistors) | | | | not built, pending |
-| Self-checking sequencer bench; logic through the OpenROAD flow | | | | not built, pending |
-| Reset test in Icarus, outputs unknown after reset | at most 0 | | 0 | met |
+| Condition-4 current for 100 pA at 50 mV after production trim, error, tt | at most 4% | 0.05% (code 5) | transistors | met |
+| Condition-4 current for 100 pA at 250 mV, typical trim code, tt | at most 12% | 1.06% | transistors | met |
+| Condition-4 current for 100 pA at 250 mV, typical trim code, every corner | at most 12% | 17.9% ff (15.8% ss) | transistors | missed, pending (out of reach) |
+| Condition 1 at the shortest timeout raises the timeout flag | at least 1 | 1 | transistors | met |
+| Every column line from its commanded level at the end of each reset | at most 8 mV | 0.47 mV ss | transistors | met |
+| Supply current while reading 100 pA, tt | at most 60 uA | 6.42 uA | transistors | met |
+| Column node from the ideal tap at 100 pA, worst of 20 mismatch samples | at most 8 mV | 4.52 mV ff | transistors | met |
+| Selected detector bias from the step, worst of 20 mismatch samples | at most 8 mV | 5.86 mV ff | transistors | met |
+| Integrator phase margin in reset, trim code 15 | at least 55 deg | 66.9 deg ff | transistors | met |
+| Integrator phase margin while integrating, trim code 15 | at least 55 deg | 82.0 deg ss | transistors | met |
+| Drawn integrator alone, phase margin in reset, code 15, condition 1's bus | at least 55 deg | 67.2 deg ff | extracted cell | met |
+| I_D from 5 pA to 100 pA at ff after trim, share of 1 pA + 5% | at most 1 | 0.10 | model | met |
+| Change of the gain-corrected I_D between trim codes 0 and 15, share of 1 pA + 5% | at most 1 | 0.047 | model | met |
+| Model against transistors, condition-4 count at 100 pA and 250 mV | at most 3% | 0.5% tt (0% ss, ff) | model and transistors | met |
+| A 1 pA detector read by four-condition cancellation, tt (stretch) | at most 0.5 pA | 0.075 pA | model | met |
+| Self-checking sequencer bench around the model, failed checks | 0 | 0 | RTL and model | met |
+| Reset test in Icarus, outputs unknown after reset | 0 | 0 | RTL | met |
+| Logic after the OpenROAD flow, worst setup slack, slow and fast, 5% derate | at least 0 | 8.48 ns | flow | met |
+| Logic after the OpenROAD flow, worst hold slack, slow and fast, 5% derate | at least 0 | 0.095 ns | flow | met |
+| Logic after the OpenROAD flow, router violations | 0 | 0 | flow | met |
 
-The schematic reads the typical code 4% low at tt because the test software converts counts with the
-drawn cell's Cf, and the extraction adds about 5% to the array. The untrimmed read at ss and ff is set
-by the kit's MIM corners, which move Cf at code 8 by +18% and -16%, and is out of reach of 12% after
-three recorded attempts. The drawn integrator passes DRC (the kit's KLayout deck and Magic's full rules)
-and LVS with no error, and its area is 3528 um2.
+The untrimmed read at ss and ff is set by the kit's MIM corners, which move Cf at code 8 by +18% and
+-16%, and is out of reach of 12% after three recorded attempts (doc/attempts). The drawn integrator
+passes DRC (the kit's KLayout deck and Magic's full rules) and LVS with no error, and its area is
+3528 um2. The logic places and routes in 17,931 um2 (7,044 um2 of cells).
 
-The project's own rows are met on the extracted integrator as well: effective Cf 50.6 fF at code 0
-and 80.5 fF at code 15 at tt, 66.6 fF at code 15 at ff and 58.3 fF at code 0 at ss (the trim target
-is 61.9 fF), every trim bit within 8.6% of its binary weight, leakage into BUS with every switch off
-0.021 pA (at most 0.05 pA), comparator offset -1.62 mV worst of 20 samples (within 5 mV), comparator
-decision 17.7 ns at ss (at most 100 ns), comparator supply 0.32 uA, OTA DC gain 68.8 dB at ff (at least
-66 dB), effective Cf 66.7 fF at code 8 at tt (55 fF to 67 fF), and a neighbour shorted to DETCOM moves
-the selected bias by 1.85 mV at most. Two planted faults are caught: trim bits 1 and 2 swapped at the
-wrapper (bit-weight row) and a bit-3 plate left out of the centroid (LVS). What is not met or not built
-yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
+The project's own rows are met as well: effective Cf 58.3 fF at code 0 at ss and 66.6 fF at code 15 at
+ff around the 61.9 fF trim target, every trim bit within 8.6% of its binary weight, leakage into BUS
+with every switch off 0.021 pA, comparator offset -1.62 mV worst of 20 samples, comparator decision
+17.7 ns at ss, comparator supply 0.32 uA, reset loop DC gain 68.8 dB at ff, effective Cf 66.7 fF at
+code 8 at tt, and a neighbour shorted to DETCOM moves the selected bias by 1.85 mV at most. Four planted
+faults are caught in that run: trim bits 1 and 2 swapped at the wrapper (bit-weight row, 117%), a bit-3
+plate left out of the centroid (LVS), the row switches placed from the low-threshold reset switch
+(model_id_hot, 1.02), and TIMEOUT left out of the pin compare that restarts a measurement (logic bench,
+540 failed checks). The datasheet is [doc/datasheet.md](doc/datasheet.md). What is not met is listed,
+with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
 ## Setting up and running
 
-The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, tclsh with tcllib,
-the SKY130 kit under `PDK_ROOT` (default /opt/pdk) and `signoff`, the project's sign-off command. Only a
+The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), tclsh with tcllib, the SKY130 kit
+under `PDK_ROOT` (default /opt/pdk) and `signoff`, the project's sign-off command. Only a
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -96,13 +101,19 @@ The tests and the full sign-off, as CI runs them:
 `make check` types every generated netlist out again and compares it with the committed copy, runs the
 tcltest suite under tests/, and then runs `signoff run` on every configuration in signoff/: the macro
 (signoff/birch_sieve.toml) and the drawn integrator (signoff/integrator.toml, with DRC, LVS, extraction
-and its loop bench). CI (`.ci/run`) calls it after checking the tools. The whole CI run took 13 minutes
-on 8 cores on a clean clone of commit 59ee67a (with an empty HOME), most of it in the whole-circuit runs
-and the trim search.
+and its loop bench). The macro's benches include the model's (trim, cancel, agree, lowlight), each of
+which runs its own block decks, writes the model's parameters into its run folder and runs the model in
+Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alone). CI (`.ci/run`) calls
+`make check` after checking the tools. The whole CI run took 13 minutes (765 s) on 8 cores on a clean
+clone of commit e97d709 with an empty HOME, most of it in the eight whole-circuit runs (whole and agree at
+three corners, and the two trimmed reads).
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each
 block's shortest bench at the crossings of the ranges (outside CI). The datasheet's plots are made by
-`python3 doc/plots/plots.py` (curves) and `$PYTHON_EXE doc/plots/layout.py` (layout).
+one script after `make check`, in a virtual environment with numpy, matplotlib and klayout from PyPI:
+
+    python3 -m venv build/venv && build/venv/bin/pip install numpy matplotlib klayout
+    build/venv/bin/python doc/plots/plots.py
 
 ## Layout of the repository
 
@@ -112,9 +123,11 @@ block's shortest bench at the crossings of the ranges (outside CI). The datashee
 | layout/ | the Magic script that draws the integrator (integrator.tcl, with ota.tcl, trim_array.tcl and draw.tcl) |
 | netlist/ | SPICE above the leaves: switch_array and the macro top, typed out by the Tcl script beside each, and the hand-written integrator_bus wrapper |
 | rtl/ | the sequencer and decoders in SystemVerilog, and the d_cosim wrapper |
-| benches/ | ngspice decks, the read-chain deck and the trim search (Tcl) |
+| model/ | the real-number SystemVerilog model: array, integrator and comparator around the RTL |
+| flow/ | the OpenROAD flow script of the logic, with its config.mk and SDC |
+| benches/ | ngspice decks, the model's block decks, the model's command benches (Tcl) and their tester in SystemVerilog |
 | software/ | Tcl test software: counts to currents and four-condition cancellation |
 | signoff/ | the sign-off configurations, the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
-| tests/ | tcltest cases, the reset test, the planted faults (tests/faults) and cited fixtures |
+| tests/ | tcltest cases, the reset test and the logic bench (tests/rtl), the planted faults (tests/faults), the model's design-value parameters for the logic bench (tests/cases) and cited fixtures |
 | doc/ | datasheet, design notes, review table, attempt records, crossings and plots |

@@ -6,10 +6,11 @@ macro on a single 1.62 V to 1.98 V supply, for 0 C to 70 C. A read is a count of
 integrator to rise 0.3 V, and four reads with the selects disabled in turn let the test software remove
 the leakage of the switch array.
 
-Figures below are from the CI run of commit 3878e82 on a clean clone (2026-12-24), the run named in the
-README's results table, with the kit's models. The integrator is simulated from its Magic extraction and
-every other block from its schematic. The count, trim code and residual gain are from that run's whole
-and trim logs. The README's table gives the same rows on the schematic alone.
+Figures below are from the CI run of commit e97d709 on a clean clone (`bash .ci/run`, 2026-12-24), with
+the kit's models, unless a figure names another run. In that run the integrator is simulated from its
+Magic extraction and every other analog block from its schematic. Each figure says whether it comes
+from transistors (with the extracted integrator), from the real-number model, or from the logic's RTL
+and flow.
 
 ## Operation
 
@@ -25,26 +26,30 @@ a result always belongs to the pins that COND reports.
 | 1 | 1 | 1 | 0 | n L_c |
 | 2 | 1 | 0 | 1 | (n-1) L_c + (n-1) L_r + L_r,sel + J |
 | 3 | 0 | 1 | 2 | n L_c |
-| 4 | 0 | 0 | 3 | (n-1) L_c + (n-1) L_r + J + I_D |
+| 4 | 0 | 0 | 3 | (n-1) L_c + (n-1) L_r + J + P + I_D |
 
-L_c is the leakage of one off column switch, L_r that of one off row switch, J that of the selected
-column line, and n = 16. The test software forms I_D = I4 - k I3 - k I2 + k^2 I1 with k = 15/16, which
-leaves I_D plus J/16 and a small row-leakage difference, and removes leakage common to every condition
-to 1/256 of itself.
+L_c is the leakage of one off column switch, L_r that of one off row switch into a pixel floating at
+the 100 pA level, L_r,sel that of the selected pixel's switch at its own level, J that of the selected
+column line, P that of the selected pixel's node once its switch is on, and n = 16. The test software
+forms I_D = I4 - k I3 - k I2 + k^2 I1 with k = 15/16, which leaves I_D + P + J/16 + (n-1)/n (L_r -
+L_r,sel) and removes leakage common to every condition (the integrator's own) to 1/256 of itself.
+At ff and 70 C the block decks give L_c 0.072 pA, L_r 0.041 pA, J 1.36 pA and P 0.08 pA at 250 mV, so
+the residue at a 5 pA detector is about 0.2 pA.
 
 A count converts to a current as I = Cf x 0.3 V / (COUNT x 1 us) x G, with Cf = 50 fF + 2.0 fF x TRIM
 and G the residual gain that production trim records (the applied 100 pA over the trimmed read). A condition that times out is an upper bound,
-never a current. It enters I_D as zero and flags the result, with the bound that it allows. Below about
-60 C conditions 1 and 3 carry only femtoamps and time out at every timeout code, so conditions 1 to 3
-run at the 32768-cycle timeout and a read takes at least 98 ms a detector and step.
+never a current. It enters I_D as zero and flags the result, and the software returns the interval
+that the timed-out conditions allow (error_low to error_high, each condition lying between zero and its
+bound). Below about 60 C conditions 1 and 3 carry only femtoamps and time out at every timeout code, so
+conditions 1 to 3 run at the 32768-cycle timeout.
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V | one supply for analog and logic |
-| VREF | in | 1.0 V | top of the bias string |
-| IREF | in | 1 uA into the pin | bias reference |
+| VREF | in | 1.0 V, 25 uA | top of the bias string (20 x 2.0 kOhm), not in the supply current |
+| IREF | in | 1 uA into the pin | bias reference, not in the supply current |
 | VTH | in | VSTEP + 0.300 V | comparator threshold, from the bench |
 | CLK | in | 1 MHz | sequencer clock; the comparator evaluates on its falling edge |
 | RST_N | in | logic | asynchronous reset, released synchronously |
@@ -60,74 +65,147 @@ run at the 32768-cycle timeout and a read takes at least 98 ms a detector and st
 | TIMED_OUT | out | logic | the count reached the timeout, and COUNT holds the timeout |
 | DONE | out | logic | one-cycle strobe when the outputs are valid |
 
+## Timing
+
+| Step | Cycles | Note |
+|---|---|---|
+| Pin latch | 1 | any pin change restarts from here |
+| Every select off | 1 | column switch and clamp never on together |
+| Integrator reset | 16 | the new selects are applied |
+| Count | COUNT | 182 at 100 pA after trim, up to the timeout |
+| Result | 2 | DONE one edge after the decision |
+
+A read at 100 pA therefore takes about 200 us. A four-condition measurement at tt, with conditions 1 to
+3 timed out at 32768 cycles, takes 3 x 32.8 ms plus the condition-4 read, about 99 ms a detector and
+step. The test software drops the first DONE after it changes a pin, which doubles that to about
+198 ms, although the logic bench shows that the first DONE after a change already belongs to the new
+pins. At ff conditions 1 and 3 count (about 15,000 cycles), so a measurement is shorter there.
+
 ## Characteristics
 
-| Parameter | Condition | tt | ss | ff | Unit |
-|---|---|---|---|---|---|
-| Count for 100 pA | 250 mV, TRIM 8 | 200 | 235 | 163 | cycles |
-| Read error at 100 pA | 250 mV, TRIM 8, against the current delivered to BUS | -1.06 | -15.8 | +17.9 | % |
-| Production trim code | 100 pA, 250 mV, count nearest 180 | 5 (182 cycles, residual gain 1.011) | | | |
-| Read error after trim | 50 mV, trimmed code and residual gain | 0.05 | | | % |
-| Column node from the ideal tap | 100 pA, worst of 20 mismatch samples | 4.49 | 4.46 | 4.52 | mV |
-| Detector bias from the step | 100 pA, worst of 20 mismatch samples | 5.83 | 5.81 | 5.86 | mV |
-| Column lines from their level | end of each reset, worst line | 0.33 | 0.47 | 0.32 | mV |
-| Leakage into BUS, every switch off | | 0.021 | | | pA |
-| Integrator phase margin, reset | TRIM 15, worse of conditions 1 and 4 | 68.6 | 70.1 | 66.9 | deg |
-| Integrator phase margin, integrating | TRIM 15, worse of conditions 1 and 4 | 82.2 | 82.0 | 82.4 | deg |
-| Drawn integrator alone, reset | TRIM 15, 76 fF bus of condition 1 | 68.9 | 70.3 | 67.2 | deg |
-| OTA DC gain | | 72.1 | 73.9 | 68.8 | dB |
-| Effective Cf | TRIM 0 | 50.6 | 58.3 | 43.3 | fF |
-| Effective Cf | TRIM 8 | 66.7 | 78.4 | 55.8 | fF |
-| Effective Cf | TRIM 15 | 80.5 | 95.9 | 66.6 | fF |
-| Worst trim bit from its binary weight | | 7.9 | 7.7 | 8.6 | % |
-| Reset pedestal | TRIM 8 | 0.08 | 0.05 | 0.75 | mV |
-| Comparator offset | worst of 20 mismatch samples | -1.62 | | | mV |
-| Comparator decision | 1 mV overdrive | 12.9 | 17.7 | 10.1 | ns |
-| Supply current | reading 100 pA | 6.4 | | | uA |
+Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, MIM high) and ff (1.98 V, 70 C, MIM low). Source T is
+transistors with the extracted integrator, M the real-number model, L the logic (RTL in Icarus, or the
+OpenROAD flow).
 
-The reset pedestal at ss and ff is from `signoff sim signoff/birch_sieve.toml integrator_ramp --corner
-CORNER` on the same design (commit b2f3d0e), since the sign-off runs that bench at tt alone. The drawn
-cell's own figures come from signoff/integrator.toml in the same CI run.
+| Parameter | Condition | tt | ss | ff | Unit | Source |
+|---|---|---|---|---|---|---|
+| Count for 100 pA | 250 mV, TRIM 8 | 200 | 235 | 163 | cycles | T |
+| Read error at 100 pA | 250 mV, TRIM 8, against the current delivered to BUS | 1.06 | 15.8 | 17.9 | % | T |
+| Production trim code | model search at 100 pA, 250 mV | 5 | | | | M |
+| Residual gain | applied 100 pA over the whole-circuit read at the code | 1.011 | | | | T |
+| Read error after trim | 100 pA at 50 mV, residual gain applied | 0.05 | | | % | T |
+| Model count against the whole circuit | 100 pA, 250 mV, TRIM 8 | 0.5 | 0.0 | 0.0 | % | M, T |
+| I_D error after trim on I_D | 5 pA to 100 pA, 50 mV to 250 mV, 100 pA neighbours, share of 1 pA + 5% | | | 0.10 | | M |
+| I_D at 5 pA | 250 mV, as above | | | 5.13 | pA | M |
+| I_D change between TRIM 0 and 15 | gain-corrected, share of 1 pA + 5% | | | 0.047 | | M |
+| 1 pA detector read | four conditions, 250 mV, trimmed | 1.075 | | | pA | M |
+| Column node from the ideal tap | 100 pA, worst of 20 mismatch samples | 4.49 | 4.46 | 4.52 | mV | T |
+| Detector bias from the step | 100 pA, worst of 20 mismatch samples | 5.83 | 5.81 | 5.86 | mV | T |
+| Detector bias, neighbour shorted to DETCOM | | 1.72 | 1.28 | 1.85 | mV | T |
+| Column lines from their level | end of each reset, worst line | 0.33 | 0.47 | 0.32 | mV | T |
+| Leakage into BUS, every switch off | | 0.021 | | | pA | T |
+| Integrator phase margin, reset | TRIM 15, worse of conditions 1 and 4 | 68.6 | 70.1 | 66.9 | deg | T |
+| Integrator phase margin, integrating | TRIM 15, worse of conditions 1 and 4 | 82.2 | 82.0 | 82.4 | deg | T |
+| Drawn integrator alone, reset | TRIM 15, 76 fF bus of condition 1 | 68.9 | 70.3 | 67.2 | deg | T |
+| Reset loop DC gain | | 72.1 | 73.9 | 68.8 | dB | T |
+| OTA open-loop gain | OUT at the reset level | 7600 | 8590 | 6330 | V/V | T, block deck |
+| Effective Cf | TRIM 0 | 50.6 | 58.3 | 43.3 | fF | T |
+| Effective Cf | TRIM 8 | 66.7 | 78.4 | 55.8 | fF | T |
+| Effective Cf | TRIM 15 | 80.5 | 95.9 | 66.6 | fF | T |
+| Worst trim bit from its binary weight | | 7.9 | 7.7 | 8.6 | % | T |
+| Reset pedestal charge | step 5, TRIM 8 | -0.060 | -0.011 | -0.082 | fC | T, block deck |
+| Integrator's own leakage from BUS | | 0.016 | 0.013 | 1.01 | pA | T, block deck |
+| Comparator offset | worst of 20 mismatch samples | -1.62 | | | mV | T |
+| Comparator decision | 1 mV overdrive | 12.9 | 17.7 | 10.1 | ns | T |
+| Supply current | reading 100 pA, VREF and IREF apart | 6.42 | 6.31 | 6.66 | uA | T |
+| Logic timing, setup | worst of slow and fast Liberty, 5% derate | 8.48 | | | ns | L |
+| Logic timing, hold | worst of slow and fast Liberty, 5% derate | 0.095 | | | ns | L |
+| Router violations | | 0 | | | | L |
+
+The block-deck figures are the parameters that the model's benches measure at each corner (trim, agree
+and lowlight at their corners, cancel at ff), printed in their logs. The effective Cf that the model
+uses is the DC current into BUS over the slope of OUT, so its finite-gain share is in it.
 
 The read error at the typical code is large at ss and ff because the kit's MIM capacitance moves by
-about +18% and -16% at its corners, which only trim removes. The fixed plate is sized so that the two
-corners err as evenly as the 67 fF limit on Cf at code 8 allows. The specification's 12% at every corner
-is not met. Three attempts are recorded in doc/attempts, and the row stands on the pending list as out
-of reach.
+about +18% and -16% at its corners, which only trim removes. The specification's 12% at every corner is
+not met. Three attempts are recorded in doc/attempts, and the row stands on the pending list as out of
+reach. After trim the model reads within 1.4% from 5 pA to 100 pA at tt and ss. At ff the four-condition I_D
+is within 0.48 pA of the detector from 5 pA to 100 pA at every step (0.13 pA at 5 pA), a tenth of the
+1 pA + 5% that the specification allows.
 
-The integrator noise has not been estimated yet. ngspice has no periodic noise analysis, so the
-estimate will come from .noise on the integrator in each phase.
+## Noise
 
-## Layout
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is
+an estimate from .noise at TRIM 8 and step 5, made by `signoff sim signoff/birch_sieve.toml noise
+--corner CORNER` on commit e97d709 (benches/noise.sp, on the extracted integrator). The sign-off run
+does not run that bench, because no row judges it.
 
-The integrator is one Magic cell of 74.9 um x 47.1 um (3528 um2), drawn by layout/integrator.tcl. The OTA
-is on the left, with its input pair interdigitated over two rows and dummies at both ends. The trim
-array is on the right: nine equal unit plates on a common centroid inside a ring of 16 dummy plates,
-the fixed plate beside them, and the bottom-plate switches below. The reset switch and its dummy sit in
-the channel between the two, beside BUS. The rest of the macro is not drawn yet, so its area is not
-known.
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| OUT noise in reset, 1 kHz to 1 GHz | 173 | 165 | 188 | uV rms |
+| Noise gain 1 + C_BUS/Cf | 11.6 | 9.9 | 13.8 | |
+| Reset sample at OUT after the release | 1.79 | 1.43 | 2.33 | mV rms |
+| OUT noise while integrating, 1/T to 1 GHz | 0.80 | 0.68 | 0.99 | mV rms |
+| Total over one 100 pA read | 1.96 | 1.59 | 2.54 | mV rms |
+| Input-referred over one 100 pA read | 653 | 529 | 845 | fA rms |
+| Share of 100 pA | 0.65 | 0.53 | 0.85 | % |
+
+Most of the noise is the charge left on the 0.7 pF bus when the reset opens, multiplied by the noise
+gain. The reset sample assumes that charge is conserved at the release, and the noise gain depends on
+which device makes the noise, so that term is good to about 15%. The shot noise of a 100 pA detector
+over the same read is 0.28% and is not included.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| Integrator (OTA, reset switch, trim array) | 3,528 um2 | drawn in Magic, 74.9 um x 47.1 um |
+| Logic (sequencer, decoders, pin register) | 7,044 um2 of cells, 17,931 um2 placed and routed | OpenROAD flow on sky130hd |
+| Switch array (256 row, 16 column and 16 clamp paths) | about 4,000 um2 | estimate, not drawn |
+| Bias DAC (string, muxes, three 20 x 20 um MIM decouplers) | about 2,900 um2 | estimate, not drawn |
+| Comparator and bias mirror | about 600 um2 | estimate, not drawn |
+| Total | about 29,000 um2 | estimate, without the bump pads |
+
+The estimates count each undrawn device with its contacts and spacing and add half again for wiring.
+The integrator's OTA is on the left of its cell, with its input pair interdigitated over two rows and
+dummies at both ends. The trim array is on the right: nine equal unit plates on a common centroid
+inside a ring of 16 dummy plates, the fixed plate beside them, and the bottom-plate switches below.
+The reset switch and its dummy sit in the channel between the two, beside BUS.
 
 ![Drawn integrator](plots/integrator_layout.png)
 
 ## Curves
 
-![Whole-circuit read](plots/whole_read.png)
+![Reads against current](plots/model_reads.png)
 
-The whole circuit at tt reading 100 pA at 250 mV with TRIM 8. OUT rises from the step level after the
-reset release until it crosses VTH, DONE follows within two cycles, and the next measurement starts.
+Condition-4 count at TRIM 8 against the detector current at each corner (model), with the whole
+circuit's count at 100 pA, and the read error after production trim. At tt and ss conditions 1 to 3
+time out, so the read is condition 4 with the model's trim and residual gain. At ff the read is the
+four-condition I_D of the cancel bench at step 5, trimmed on I_D. The cross is the whole circuit's
+trimmed read at 50 mV and tt.
 
 ![Loop gain](plots/loop_gain.png)
 
-Loop gain of the integrator at TRIM 15 and tt, in reset and while integrating, with the array in
-condition 1 (lightest bus) and condition 4.
+Loop gain of the extracted integrator at TRIM 15 and tt, in reset and while integrating, with the array
+in condition 1 (lightest bus) and condition 4.
 
-Both plots were made by `python3 doc/plots/plots.py` from the tt decks of `signoff run` on commit
-400aa0d, on the first cut's schematic, before the array and the reset switch changed. The layout
-picture is made by `$PYTHON_EXE doc/plots/layout.py` from build/layout/integrator.gds.
+The plots are made by `build/venv/bin/python doc/plots/plots.py` from the runs of CI on commit e97d709
+(the loop gain is its tt stability deck run again with a `write`), and the layout picture from
+build/layout/integrator.gds.
+
+## Model
+
+The real-number SystemVerilog model (model/) runs the macro's own RTL for the sequencer and decoders.
+Each clock edge OUT moves by the current into BUS over Cf(code), where the current is the detector's
+plus L_c, L_r, L_r,sel, J and P as the selects set them, and each floating pixel sits at the level its
+own current gives it. The comparator decides on the falling edge with its offset and delay. Every
+parameter comes from block decks that each model bench runs at its own corner (benches/block_*.sp and
+benches/comparator.sp), and the bench writes them as a package into its run folder.
 
 ## Test software
 
 software/birch_sieve.tcl (package birch_sieve) converts counts to currents and forms I_D from the four
 records of a detector. Each record holds the COND, COUNT and TIMED_OUT that the macro returned. It
-rejects a garbled or missing count, a COND other than the one requested, and a timed-out condition
-handed in as a current, each with its own error code.
+rejects a garbled or missing count, a COND other than the one requested, a timed-out condition handed in
+as a current, and any current, bound, coefficient or residual gain that is not a finite number in its
+range, each with its own error.

@@ -217,3 +217,12 @@ now follows only the selects and the detectors, and the model runs about 100,000
 The plots script needs matplotlib, which neither the system Python nor $PYTHON_EXE has on this machine.
 The script now runs from a virtual environment in build/venv with numpy, matplotlib and klayout from
 PyPI, and makes the layout picture too.
+
+## Read noise above the plan's budget
+
+The plan gave noise 0.5% of a 100 pA read in the 50 mV budget. The .noise estimate on the extracted
+integrator gives 0.65% at tt, 0.53% at ss and 0.85% at ff, mostly the charge left on the 0.7 pF bus at
+the reset release times a noise gain of 10 to 14. The 50 mV read still has more than 3% of its 4% to
+spare, so nothing was changed. A smaller bus (shorter column lines) or a larger Cf would lower it. The
+noise bench has no row, so the sign-off run does not run it, and the datasheet names the `signoff sim`
+runs that made its figures.
