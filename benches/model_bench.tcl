@@ -248,6 +248,13 @@ proc model::derive {figures} {
             [expr {([dict get $figures step$step intercept] - [dict get $figures step$step reset_level]) * $cf(8)}]
         dict set table column_leakage $step [dict get $figures array$step column_leakage]
         dict set table line_leakage $step [dict get $figures array$step line_leakage]
+
+        # P: the column with row 0 on, less its line, its 15 floating neighbours at the 100 pA level and
+        # the bench detector's own diode at the deck's bias
+        set bias [expr {[dict get $figures step$step bus_reset] - [dict get $figures step$step detcom_level]}]
+        set diode [expr {10e-15 * (1.0 - exp(-$bias / [dict get $p THERMAL_VOLTAGE]))}]
+        dict set table pixel_leakage $step [expr {[dict get $figures array$step selected_total] \
+            - [dict get $figures array$step line_leakage] - 15 * [dict get $figures array$step row_leakage_6] - $diode}]
         foreach point {0 1 2 3 4 5 6 7} {
             dict set table pixel_level $step $point [dict get $figures array$step pixel_level_$point]
             dict set table row_leakage $step $point [dict get $figures array$step row_leakage_$point]
@@ -281,7 +288,7 @@ proc model::write_package {parameters} {
         lappend lines [format "      %d: return %.9e;" $step [dict get $level $step]]
     }
     lappend lines {      default: return 0.0;} {    endcase} {  endfunction} {}
-    foreach name {pedestal_charge column_leakage line_leakage} {
+    foreach name {pedestal_charge column_leakage line_leakage pixel_leakage} {
         lappend lines "  function automatic real $name\(input int step);" {    case (step)}
         foreach {step measured} $nearest {
             lappend lines [format "      %d: return %.9e;" $step [dict get $table $name $measured]]
@@ -319,6 +326,7 @@ proc model::write_package {parameters} {
     puts [format "model_column_leakage_step5_pa = %.5f" [expr {[dict get $table column_leakage 5] * 1e12}]]
     puts [format "model_line_leakage_step5_pa = %.5f" [expr {[dict get $table line_leakage 5] * 1e12}]]
     puts [format "model_row_leakage_100pa_step5_pa = %.5f" [expr {[dict get $table row_leakage 5 6] * 1e12}]]
+    puts [format "model_pixel_leakage_step5_pa = %.5f" [expr {[dict get $table pixel_leakage 5] * 1e12}]]
 }
 
 # MODEL RUNS

@@ -47,8 +47,9 @@ module array_model
   endfunction
 
   // CURRENT INTO BUS
-  // I1 = I3 = n L_c, I2 = (n-1) L_c + J + (n-1) L_r + L_r,sel, I4 = (n-1) L_c + J + (n-1) L_r + I_D;
-  // the integrator's own leakage is common to every condition. The sum is redone only when a select
+  // I1 = I3 = n L_c, I2 = (n-1) L_c + J + (n-1) L_r + L_r,sel, I4 = (n-1) L_c + J + (n-1) L_r + P + I_D,
+  // with P the selected pixel node's own leakage once its switch is on; the integrator's own leakage is
+  // common to every condition. The sum is redone only when a select
   // or a detector changes; the selected detector's diode follows the bus level.
   real leakage;                        // A, every path but the selected detectors
   real sources;                        // A, sources of the selected detectors
@@ -72,6 +73,7 @@ module array_model
         if (row_sel[row]) begin
           sources  += current;
           selected += 1;
+          leakage  += pixel_leakage(step);
         end else
           leakage += row_switch_leakage(step, floating_level(step, current));
       end

@@ -37,6 +37,10 @@ package model_parameters;
     return 0.0;
   endfunction
 
+  function automatic real pixel_leakage(input int step);
+    return 0.0;
+  endfunction
+
   function automatic real pixel_current(input int index);
     case (index)
       0: return 1e-12;
