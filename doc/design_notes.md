@@ -226,3 +226,12 @@ the reset release times a noise gain of 10 to 14. The 50 mV read still has more 
 spare, so nothing was changed. A smaller bus (shorter column lines) or a larger Cf would lower it. The
 noise bench has no row, so the sign-off run does not run it, and the datasheet names the `signoff sim`
 runs that made its figures.
+
+## The first model left out the selected pixel's own leakage
+
+The array deck measured the column with row 0 on (the selected pixel's node at the bus level, whose
+junction draws from BUS in condition 4 alone), but the first model summed only the line, the floating
+neighbours and the detector for condition 4, so the term P of about 0.07 pA at ff was missing. Model and
+circuit agreed to the count all the same, because 0.07 pA is 0.07% of a 100 pA read. The model now adds
+P for every selected pixel on BUS. It is one of the terms that four-condition cancellation cannot remove,
+and it raised the I_D ratio at ff from 0.10 to 0.16 and the planted row-switch fault from 1.02 to 1.13.
