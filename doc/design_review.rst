@@ -167,8 +167,8 @@ that covers it. Every entry is now covered by a run in CI.
      - The circuit fault is aimed at model_id_hot, whose reference is the detector current set in the
        model, and the cancel bench trims on the four-condition I_D, so the hot leakage never folds into
        the gain. The row switches placed from the reset switch (nfet_01v8_lvt, W 1.0 um, L 0.15 um) leak
-       1.31 pA each at the 100 pA level at ff and move the I_D ratio from 0.10 to 1.02. The same device at
-       the drawn W 0.42 um and L 0.5 um leaks 0.11 pA and moves it only to 0.17, which the cancellation
+       1.32 pA each at the 100 pA level at ff and move the I_D ratio from 0.16 to 1.13. The same device at
+       the drawn W 0.42 um and L 0.5 um leaks 0.11 pA and moves it only to 0.21, which the cancellation
        absorbs, so that slip is no fault here.
      - fault row_switches_low_threshold on the cancel bench at ff.
    * - V3

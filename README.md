@@ -35,12 +35,13 @@ in [doc/design_notes.md](doc/design_notes.md), the review of the plan in
 
 ## Results
 
-Every row of the specification, from the CI run of commit e97d709 on a clean clone (`bash .ci/run` with
-an empty HOME, 2026-12-24, 13 minutes on 8 cores): SIGNOFF OPEN for signoff/birch_sieve.toml, with only
+Every row of the specification, from the CI run of commit 153f746 on a clean clone (`bash .ci/run` with
+an empty HOME, 2026-12-24, 15.5 minutes on 8 cores): SIGNOFF OPEN for signoff/birch_sieve.toml, with only
 the out-of-reach row open, and SIGNOFF PASS for signoff/integrator.toml. Figures are from that run's
-build/signoff/NAME/spec/table.md. The integrator is simulated from its Magic extraction and every other
-analog block from its schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff
-(1.98 V, 70 C, cap low), and each figure is the worst corner, named beside it.
+build/signoff/NAME/spec/table.md, and the commits after it change only documents and plots. The
+integrator is simulated from its Magic extraction and every other analog block from its schematic.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff (1.98 V, 70 C, cap low), and each
+figure is the worst corner, named beside it.
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
@@ -55,10 +56,10 @@ analog block from its schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, 
 | Integrator phase margin in reset, trim code 15 | at least 55 deg | 66.9 deg ff | transistors | met |
 | Integrator phase margin while integrating, trim code 15 | at least 55 deg | 82.0 deg ss | transistors | met |
 | Drawn integrator alone, phase margin in reset, code 15, condition 1's bus | at least 55 deg | 67.2 deg ff | extracted cell | met |
-| I_D from 5 pA to 100 pA at ff after trim, share of 1 pA + 5% | at most 1 | 0.10 | model | met |
-| Change of the gain-corrected I_D between trim codes 0 and 15, share of 1 pA + 5% | at most 1 | 0.047 | model | met |
+| I_D from 5 pA to 100 pA at ff after trim, share of 1 pA + 5% | at most 1 | 0.16 | model | met |
+| Change of the gain-corrected I_D between trim codes 0 and 15, share of 1 pA + 5% | at most 1 | 0.090 | model | met |
 | Model against transistors, condition-4 count at 100 pA and 250 mV | at most 3% | 0.5% tt (0% ss, ff) | model and transistors | met |
-| A 1 pA detector read by four-condition cancellation, tt (stretch) | at most 0.5 pA | 0.075 pA | model | met |
+| A 1 pA detector read by four-condition cancellation, tt (stretch) | at most 0.5 pA | 0.076 pA | model | met |
 | Self-checking sequencer bench around the model, failed checks | 0 | 0 | RTL and model | met |
 | Reset test in Icarus, outputs unknown after reset | 0 | 0 | RTL | met |
 | Logic after the OpenROAD flow, worst setup slack, slow and fast, 5% derate | at least 0 | 8.48 ns | flow | met |
@@ -77,7 +78,7 @@ with every switch off 0.021 pA, comparator offset -1.62 mV worst of 20 samples, 
 code 8 at tt, and a neighbour shorted to DETCOM moves the selected bias by 1.85 mV at most. Four planted
 faults are caught in that run: trim bits 1 and 2 swapped at the wrapper (bit-weight row, 117%), a bit-3
 plate left out of the centroid (LVS), the row switches placed from the low-threshold reset switch
-(model_id_hot, 1.02), and TIMEOUT left out of the pin compare that restarts a measurement (logic bench,
+(model_id_hot, 1.13), and TIMEOUT left out of the pin compare that restarts a measurement (logic bench,
 540 failed checks). The datasheet is [doc/datasheet.md](doc/datasheet.md). What is not met is listed,
 with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
@@ -104,8 +105,8 @@ tcltest suite under tests/, and then runs `signoff run` on every configuration i
 and its loop bench). The macro's benches include the model's (trim, cancel, agree, lowlight), each of
 which runs its own block decks, writes the model's parameters into its run folder and runs the model in
 Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alone). CI (`.ci/run`) calls
-`make check` after checking the tools. The whole CI run took 13 minutes (765 s) on 8 cores on a clean
-clone of commit e97d709 with an empty HOME, most of it in the eight whole-circuit runs (whole and agree at
+`make check` after checking the tools. The whole CI run took 15.5 minutes (929 s) on 8 cores on a clean
+clone of commit 153f746 with an empty HOME, most of it in the eight whole-circuit runs (whole and agree at
 three corners, and the two trimmed reads).
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each

@@ -6,7 +6,7 @@ macro on a single 1.62 V to 1.98 V supply, for 0 C to 70 C. A read is a count of
 integrator to rise 0.3 V, and four reads with the selects disabled in turn let the test software remove
 the leakage of the switch array.
 
-Figures below are from the CI run of commit e97d709 on a clean clone (`bash .ci/run`, 2026-12-24), with
+Figures below are from the CI run of commit 153f746 on a clean clone (`bash .ci/run`, 2026-12-24), with
 the kit's models, unless a figure names another run. In that run the integrator is simulated from its
 Magic extraction and every other analog block from its schematic. Each figure says whether it comes
 from transistors (with the extracted integrator), from the real-number model, or from the logic's RTL
@@ -33,7 +33,7 @@ the 100 pA level, L_r,sel that of the selected pixel's switch at its own level, 
 column line, P that of the selected pixel's node once its switch is on, and n = 16. The test software
 forms I_D = I4 - k I3 - k I2 + k^2 I1 with k = 15/16, which leaves I_D + P + J/16 + (n-1)/n (L_r -
 L_r,sel) and removes leakage common to every condition (the integrator's own) to 1/256 of itself.
-At ff and 70 C the block decks give L_c 0.072 pA, L_r 0.041 pA, J 1.36 pA and P 0.08 pA at 250 mV, so
+At ff and 70 C the block decks give L_c 0.072 pA, L_r 0.041 pA, J 1.36 pA and P 0.072 pA at 250 mV, so
 the residue at a 5 pA detector is about 0.2 pA.
 
 A count converts to a current as I = Cf x 0.3 V / (COUNT x 1 us) x G, with Cf = 50 fF + 2.0 fF x TRIM
@@ -95,10 +95,10 @@ OpenROAD flow).
 | Residual gain | applied 100 pA over the whole-circuit read at the code | 1.011 | | | | T |
 | Read error after trim | 100 pA at 50 mV, residual gain applied | 0.05 | | | % | T |
 | Model count against the whole circuit | 100 pA, 250 mV, TRIM 8 | 0.5 | 0.0 | 0.0 | % | M, T |
-| I_D error after trim on I_D | 5 pA to 100 pA, 50 mV to 250 mV, 100 pA neighbours, share of 1 pA + 5% | | | 0.10 | | M |
-| I_D at 5 pA | 250 mV, as above | | | 5.13 | pA | M |
-| I_D change between TRIM 0 and 15 | gain-corrected, share of 1 pA + 5% | | | 0.047 | | M |
-| 1 pA detector read | four conditions, 250 mV, trimmed | 1.075 | | | pA | M |
+| I_D error after trim on I_D | 5 pA to 100 pA, 50 mV to 250 mV, 100 pA neighbours, share of 1 pA + 5% | | | 0.16 | | M |
+| I_D at 5 pA | 250 mV, as above | | | 5.20 | pA | M |
+| I_D change between TRIM 0 and 15 | gain-corrected, share of 1 pA + 5% | | | 0.090 | | M |
+| 1 pA detector read | four conditions, 250 mV, trimmed | 1.076 | | | pA | M |
 | Column node from the ideal tap | 100 pA, worst of 20 mismatch samples | 4.49 | 4.46 | 4.52 | mV | T |
 | Detector bias from the step | 100 pA, worst of 20 mismatch samples | 5.83 | 5.81 | 5.86 | mV | T |
 | Detector bias, neighbour shorted to DETCOM | | 1.72 | 1.28 | 1.85 | mV | T |
@@ -130,7 +130,7 @@ The read error at the typical code is large at ss and ff because the kit's MIM c
 about +18% and -16% at its corners, which only trim removes. The specification's 12% at every corner is
 not met. Three attempts are recorded in doc/attempts, and the row stands on the pending list as out of
 reach. After trim the model reads within 1.4% from 5 pA to 100 pA at tt and ss. At ff the four-condition I_D
-is within 0.48 pA of the detector from 5 pA to 100 pA at every step (0.13 pA at 5 pA), a tenth of the
+is within 0.48 pA of the detector from 5 pA to 100 pA at every step (0.20 pA at 5 pA), a sixth of the
 1 pA + 5% that the specification allows.
 
 ## Noise
@@ -189,7 +189,7 @@ trimmed read at 50 mV and tt.
 Loop gain of the extracted integrator at TRIM 15 and tt, in reset and while integrating, with the array
 in condition 1 (lightest bus) and condition 4.
 
-The plots are made by `build/venv/bin/python doc/plots/plots.py` from the runs of CI on commit e97d709
+The plots are made by `build/venv/bin/python doc/plots/plots.py` from the runs of CI on commit 153f746
 (the loop gain is its tt stability deck run again with a `write`), and the layout picture from
 build/layout/integrator.gds.
 

@@ -199,10 +199,10 @@ BUS: eight columns float all their pixels at one current each, a ninth holds its
 ## The first circuit fault was absorbed by the cancellation
 
 Row switches drawn as nfet_01v8_lvt at the drawn W 0.42 um and L 0.5 um leak 0.11 pA each at the 100 pA
-level at ff, against 0.04 pA, and moved the model's I_D ratio only from 0.10 to 0.17, because four-
+level at ff, against 0.04 pA, and moved the model's I_D ratio only from 0.16 to 0.21, because four-
 condition cancellation removes most of it. At L 0.15 um they leak 0.76 pA. The planted fault places the
-row switches from the reset switch (nfet_01v8_lvt, W 1.0 um, L 0.15 um), which leak 1.31 pA each and move
-the ratio to 1.02, just above the row's limit of 1.
+row switches from the reset switch (nfet_01v8_lvt, W 1.0 um, L 0.15 um), which leak 1.32 pA each and move
+the ratio to 1.13, above the row's limit of 1.
 
 ## Icarus limits met by the model
 
