@@ -106,7 +106,8 @@ and its loop bench). The macro's benches include the model's (trim, cancel, agre
 which runs its own block decks, writes the model's parameters into its run folder and runs the model in
 Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alone). CI (`.ci/run`) calls
 `make check` after checking the tools. The whole CI run took 15.5 minutes (929 s) on 8 cores on a clean
-clone of commit 153f746 with an empty HOME, most of it in the eight whole-circuit runs (whole and agree at
+clone of commit 153f746 with an empty HOME, and 17.8 minutes (1066 s) on commit d719656, which changed
+only documents and gave the same figures, most of it in the eight whole-circuit runs (whole and agree at
 three corners, and the two trimmed reads).
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each
