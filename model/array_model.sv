@@ -24,9 +24,15 @@ module array_model
 
   // FLOATING PIXEL
   // A pixel whose row switch is off settles where its detector current and its own diode balance.
+  // Currents outside the measured 1 pA to 200 pA take the nearest end, because a dark pixel (0 A)
+  // would otherwise give a logarithm of zero and a current of NaN into BUS.
   function automatic real floating_level(input int step, input real current);
     real position;
     int  index;
+    if (current < pixel_current(0))
+      current = pixel_current(0);
+    if (current > pixel_current(PIXEL_POINTS - 1))
+      current = pixel_current(PIXEL_POINTS - 1);
     index = 0;
     while (index < PIXEL_POINTS - 2 && current > pixel_current(index + 1))
       index++;

@@ -235,3 +235,12 @@ neighbours and the detector for condition 4, so the term P of about 0.07 pA at f
 circuit agreed to the count all the same, because 0.07 pA is 0.07% of a 100 pA read. The model now adds
 P for every selected pixel on BUS. It is one of the terms that four-condition cancellation cannot remove,
 and it raised the I_D ratio at ff from 0.10 to 0.16 and the planted row-switch fault from 1.02 to 1.13.
+
+## A dark floating pixel gave NaN
+
+A last read of the model found that a floating pixel with no detector current (a dark pixel, as the
+logic bench's timeout cases use) took the logarithm of zero when its level was looked up, so the
+current into BUS became NaN in condition 2. OUT never crossed VTH and the read timed out, which is the
+expected result there, so no bench saw it. The lookup now holds currents outside the measured 1 pA to
+200 pA at the nearest end of the table. The figures of every model row are unchanged, since their
+detectors carry 1 pA or more.
