@@ -38,7 +38,7 @@ in [doc/design_notes.md](doc/design_notes.md), the review of the plan in
 Every row of the specification, from the CI run of commit 153f746 on a clean clone (`bash .ci/run` with
 an empty HOME, 2026-12-24, 15.5 minutes on 8 cores): SIGNOFF OPEN for signoff/birch_sieve.toml, with only
 the out-of-reach row open, and SIGNOFF PASS for signoff/integrator.toml. Figures are from that run's
-build/signoff/NAME/spec/table.md, and the commits after it change only documents and plots. The
+build/signoff/NAME/spec/table.md. The CI run of dd32ec1, the last code commit, gave the same figures. The
 integrator is simulated from its Magic extraction and every other analog block from its schematic.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff (1.98 V, 70 C, cap low), and each
 figure is the worst corner, named beside it.
@@ -106,8 +106,9 @@ and its loop bench). The macro's benches include the model's (trim, cancel, agre
 which runs its own block decks, writes the model's parameters into its run folder and runs the model in
 Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alone). CI (`.ci/run`) calls
 `make check` after checking the tools. The whole CI run took 15.5 minutes (929 s) on 8 cores on a clean
-clone of commit 153f746 with an empty HOME, and 17.8 minutes (1066 s) on commit d719656, which changed
-only documents and gave the same figures, most of it in the eight whole-circuit runs (whole and agree at
+clone of commit 153f746 with an empty HOME. The last code commit, dd32ec1 (the model holds a dark
+pixel's current to its measured table), passed CI on a clean clone in 21.3 minutes (1279 s) with the
+same figures in every row and the same four faults caught, most of it in the eight whole-circuit runs (whole and agree at
 three corners, and the two trimmed reads).
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each
