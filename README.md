@@ -106,10 +106,10 @@ and its loop bench). The macro's benches include the model's (trim, cancel, agre
 which runs its own block decks, writes the model's parameters into its run folder and runs the model in
 Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alone). CI (`.ci/run`) calls
 `make check` after checking the tools. The whole CI run took 15.5 minutes (929 s) on 8 cores on a clean
-clone of commit 153f746 with an empty HOME. The last code commit, dd32ec1 (the model holds a dark
+clone of commit 153f746 with an empty HOME, most of it in the eight whole-circuit runs (whole and agree
+at three corners, and the two trimmed reads). The last code commit, dd32ec1 (the model holds a dark
 pixel's current to its measured table), passed CI on a clean clone in 21.3 minutes (1279 s) with the
-same figures in every row and the same four faults caught, most of it in the eight whole-circuit runs (whole and agree at
-three corners, and the two trimmed reads).
+same figures in every row and the same four faults caught.
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each
 block's shortest bench at the crossings of the ranges (outside CI). The datasheet's plots are made by
