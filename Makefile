@@ -9,9 +9,9 @@ CONFIG := signoff/birch_sieve.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Scripts that type out committed schematics and netlists, each beside its output
-GENERATORS := cells/array_column.tcl cells/bias_dac.tcl cells/bias_mirror.tcl cells/integrator.tcl \
-	netlist/switch_array.tcl netlist/birch_sieve.tcl \
+# Scripts that type out committed netlists and bench files, each beside its output. The leaf cells'
+# schematics are drawn in xschem and are their own sources.
+GENERATORS := netlist/switch_array.tcl netlist/birch_sieve.tcl \
 	benches/detectors.tcl benches/column_selects.tcl benches/array_instance.tcl \
 	benches/logic.tcl benches/whole_pins.tcl
 
@@ -41,7 +41,7 @@ build/layout/integrator.gds: $(wildcard layout/*.tcl)
 # Types every generated file out again; CI fails if the committed copy differs.
 generated:
 	@for script in $(GENERATORS); do tclsh $$script || exit 1; done
-	@git diff --exit-code --stat -- cells netlist benches || \
+	@git diff --exit-code --stat -- netlist benches || \
 		{ echo "generated files differ from their generators"; exit 1; }
 
 include rtl/Makefile.inc

@@ -1,9 +1,14 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {Row switches W 0.42 L 0.5: minimum W keeps the drain junction, the main hot leakage, near 80 fA a switch at ff 70 C. L 0.5 cuts DIBL and gives about 10 kOhm on at ff and 35 kOhm at ss.} 0 -200 0 0 0.2 0.2 {}
+T {Column switch W 0.42 L 0.5: both sides sit at the step level, so when off it has almost no voltage across it.} 0 200 0 0 0.2 0.2 {}
+T {Clamp switch W 0.42 L 0.5 on the column side, so turning it off injects little charge and adds no chain capacitance to the column line.} 400 200 0 0 0.2 0.2 {}
+T {Clamp resistance: six always-on W 0.42 L 10 devices in series, 180 kOhm each at ff, so the clamp path is over 1 MOhm and a pixel shorted to DETCOM draws under 0.25 uA. Their gates never switch. A switched chain kicked its inner nodes below ground at turn-off, which turned the off devices on and leaked into the selected column for tens of microseconds. One L 20 device fails to converge at ss, so the length is split.} 600 200 0 0 0.2 0.2 {}
+T {Estimated wire load: a column line of 16 rows at a 30 um pitch is 480 um of met2 at 0.1 fF/um.} 0 500 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -400 20 0 0 {name=p1 lab=VSS}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=ROW0}
@@ -43,7 +48,6 @@ C {devices/ipin.sym} -400 700 0 0 {name=p35 lab=CLAMPSEL}
 C {devices/iopin.sym} -400 720 0 0 {name=p36 lab=COL}
 C {devices/iopin.sym} -400 740 0 0 {name=p37 lab=BUS}
 C {devices/iopin.sym} -400 760 0 0 {name=p38 lab=VCLAMP}
-T {Row switches W 0.42 L 0.5: minimum W keeps the drain junction, the main hot leakage, near 80 fA a switch at ff 70 C. L 0.5 cuts DIBL and gives about 10 kOhm on at ff and 35 kOhm at ss.} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR0 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=COL}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=PIX0}
@@ -124,19 +128,16 @@ C {devices/lab_pin.sym} 3020 -30 0 0 {name=l61 lab=COL}
 C {devices/lab_pin.sym} 3020 30 0 0 {name=l62 lab=PIX15}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l63 lab=ROW15}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l64 lab=VSS}
-T {Column switch W 0.42 L 0.5: both sides sit at the step level, so when off it has almost no voltage across it.} 0 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MC L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l65 lab=BUS}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l66 lab=COL}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l67 lab=COLSEL}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l68 lab=VSS}
-T {Clamp switch W 0.42 L 0.5 on the column side, so turning it off injects little charge and adds no chain capacitance to the column line.} 400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MKS L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l69 lab=COL}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l70 lab=CLAMP1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l71 lab=CLAMPSEL}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l72 lab=VSS}
-T {Clamp resistance: six always-on W 0.42 L 10 devices in series, 180 kOhm each at ff, so the clamp path is over 1 MOhm and a pixel shorted to DETCOM draws under 0.25 uA. Their gates never switch. A switched chain kicked its inner nodes below ground at turn-off, which turned the off devices on and leaked into the selected column for tens of microseconds. One L 20 device fails to converge at ss, so the length is split.} 600 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MK1 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l73 lab=CLAMP1}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l74 lab=CLAMP2}
@@ -167,7 +168,6 @@ C {devices/lab_pin.sym} 1820 270 0 0 {name=l93 lab=CLAMP6}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l94 lab=VCLAMP}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l96 lab=VSS}
-T {Estimated wire load: a column line of 16 rows at a 30 um pitch is 480 um of met2 at 0.1 fF/um.} 0 500 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 600 0 0 {name=CW value=48f m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l97 lab=COL}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l98 lab=VSS}

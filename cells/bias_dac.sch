@@ -1,9 +1,14 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {String: 20 res_high_po segments W 1.41 L 7.5, 2.0 kOhm each at tt (0.23 kOhm/um plus 0.28 kOhm of heads), 25 uA from VREF. Each tap's source stays under 10 kOhm, so a pixel shorted to DETCOM moves a tap by under 2.5 mV.} 0 -300 0 0 0.2 0.2 {}
+T {DETCOM is tap 8 (0.40 V), taken straight from the string.} 0 -100 0 0 0.2 0.2 {}
+T {Muxes: one transmission gate a step and output, W 0.42 L 0.5 both ways. VSTEP drives only the OTA gate. VCLAMP has its own gates from the same tap, so clamp current never flows in the VSTEP path. L 0.5 keeps the off gates' leakage out of the taps at ff 70 C.} 0 0 0 0 0.2 0.2 {}
+T {Decoupling MIM plates of 20 x 20 um (about 0.85 pF) on DETCOM, VSTEP and VCLAMP hold them through select edges and the integrator's reset kicks.} 0 800 0 0 0.2 0.2 {}
+T {Select inverters, minimum size: they drive only the mux gates of their own step.} -310 80 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=VREF}
 C {devices/ipin.sym} -400 20 0 0 {name=p1 lab=SEL0}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=SEL1}
@@ -18,7 +23,6 @@ C {devices/opin.sym} -400 200 0 0 {name=p10 lab=VCLAMP}
 C {devices/opin.sym} -400 220 0 0 {name=p11 lab=DETCOM}
 C {devices/iopin.sym} -400 240 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} -400 260 0 0 {name=p13 lab=VSS}
-T {String: 20 res_high_po segments W 1.41 L 7.5, 2.0 kOhm each at tt (0.23 kOhm/um plus 0.28 kOhm of heads), 25 uA from VREF. Each tap's source stays under 10 kOhm, so a pixel shorted to DETCOM moves a tap by under 2.5 mV.} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 -200 0 0 {name=RS1 W=1.41 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=l1 lab=TAP1}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=l2 lab=VSS}
@@ -99,8 +103,6 @@ C {sky130_fd_pr/res_high_po.sym} 2000 -200 0 0 {name=RS20 W=1.41 L=7.5 model=res
 C {devices/lab_pin.sym} 2000 -230 0 0 {name=l58 lab=VREF}
 C {devices/lab_pin.sym} 2000 -170 0 0 {name=l59 lab=TAP19}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l60 lab=VSS}
-T {DETCOM is tap 8 (0.40 V), taken straight from the string.} 0 -100 0 0 0.2 0.2 {}
-T {Muxes: one transmission gate a step and output, W 0.42 L 0.5 both ways. VSTEP drives only the OTA gate. VCLAMP has its own gates from the same tap, so clamp current never flows in the VSTEP path. L 0.5 keeps the off gates' leakage out of the taps at ff 70 C.} 0 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MIN0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l61 lab=SEL_N0}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l62 lab=VSS}
@@ -341,7 +343,6 @@ C {devices/lab_pin.sym} 4620 630 0 0 {name=l249 lab=TAP15}
 C {devices/lab_pin.sym} 4620 570 0 0 {name=l250 lab=VCLAMP}
 C {devices/lab_pin.sym} 4580 600 0 0 {name=l251 lab=SEL_N7}
 C {devices/lab_pin.sym} 4620 600 0 0 {name=l252 lab=VDD}
-T {Decoupling MIM plates of 20 x 20 um (about 0.85 pF) on DETCOM, VSTEP and VCLAMP hold them through select edges and the integrator's reset kicks.} 0 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l253 lab=DETCOM}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l254 lab=VSS}

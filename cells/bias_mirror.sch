@@ -1,13 +1,13 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {Self-cascode mirror, 1:1. Bottom devices W 4 L 8 (32 um^2) for matching at 1 uA. Top devices W 8 L 1, 16 times the bottom's W/L, so the shared gate holds the bottom drain near 0.1 V. The output stays within 1.1% from 0.3 V to 1.2 V at every corner, with no self-biased loop to start.} 0 -200 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=IREF}
 C {devices/iopin.sym} -400 20 0 0 {name=p1 lab=IBIAS}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-T {Self-cascode mirror, 1:1. Bottom devices W 4 L 8 (32 um^2) for matching at 1 uA. Top devices W 8 L 1, 16 times the bottom's W/L, so the shared gate holds the bottom drain near 0.1 V. The output stays within 1.1% from 0.3 V to 1.2 V at every corner, with no self-biased loop to start.} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=REFMID}

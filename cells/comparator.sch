@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
@@ -10,6 +10,31 @@ T {SET RESET LATCH} 580 460 0 0 0.4 0.4 {}
 T {CLOCK PHASES} -20 960 0 0 0.4 0.4 {}
 T {Switches open before CLKD turns the tail on and close only after
 TAIL is back at VDD, so the channel charge of the pair stays off INP.} -20 1420 0 0 0.25 0.25 {}
+T {lvt switches pass 0.40 to 1.05 V at ss and 1.62 V.
+Minimum size keeps the step on INP near 3 mV.} -20 -90 0 0 0.2 0.2 {}
+T {0.52 pF is several times the pair gate
+and limits the droop of HOLD to 0.1 V} 290 40 0 0 0.2 0.2 {}
+T {W 0.84 lifts TAIL within 1 ns} 560 -80 0 0 0.2 0.2 {}
+T {A weak tail lets SB and RB split before
+either reaches the inverter threshold.} 560 260 0 0 0.2 0.2 {}
+T {20 um2 each gives about 1 mV sigma of offset.
+nfet_01v8 still conducts at 0.70 V, ss, 0 C.} 810 260 0 0 0.2 0.2 {}
+T {2 um2 latch devices keep the latch
+share of the offset near 0.7 mV sigma} 1060 260 0 0 0.2 0.2 {}
+T {minimum precharge devices
+suffice for a 500 ns phase} 1560 260 0 0 0.2 0.2 {}
+T {A long PMOS puts the threshold low and keeps
+S and R low while SB and RB fall together.} 560 860 0 0 0.2 0.2 {}
+T {minimum NOR pair that holds the decision
+and drives one logic input} 1060 860 0 0 0.2 0.2 {}
+T {minimum inverters square up
+the ns edges of CLK} -20 1020 0 0 0.2 0.2 {}
+T {L 0.5 puts CLKD about
+0.5 ns behind CLKS} 480 1020 0 0 0.2 0.2 {}
+T {L 1 holds TRACK low until TAIL
+has settled at VDD} 980 1020 0 0 0.2 0.2 {}
+T {minimum NOR and inverter,
+loaded only by the switch gates} 1480 1020 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=CLK}
@@ -42,23 +67,16 @@ C {devices/lab_pin.sym} 20 600 0 0 {name=l18 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 500 0 0 {name=CHN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 470 0 0 {name=l19 lab=HOLD_N}
 C {devices/lab_pin.sym} 250 530 0 0 {name=l20 lab=VSS}
-T {lvt switches pass 0.40 to 1.05 V at ss and 1.62 V.
-Minimum size keeps the step on INP near 3 mV.} -20 -90 0 0 0.2 0.2 {}
-T {0.52 pF is several times the pair gate
-and limits the droop of HOLD to 0.1 V} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MCTAIL L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l21 lab=TAIL}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l22 lab=CLKD}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l24 lab=VDD}
-T {W 0.84 lifts TAIL within 1 ns} 560 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MTAIL L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l26 lab=CLKD}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l28 lab=VSS}
-T {A weak tail lets SB and RB split before
-either reaches the inverter threshold.} 560 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 0 0 0 {name=MINP L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 870 -30 0 0 {name=l29 lab=XP}
 C {devices/lab_pin.sym} 830 0 0 0 {name=l30 lab=HOLD_P}
@@ -69,8 +87,6 @@ C {devices/lab_pin.sym} 870 170 0 0 {name=l33 lab=XN}
 C {devices/lab_pin.sym} 830 200 0 0 {name=l34 lab=HOLD_N}
 C {devices/lab_pin.sym} 870 230 0 0 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 870 200 0 0 {name=l36 lab=VSS}
-T {20 um2 each gives about 1 mV sigma of offset.
-nfet_01v8 still conducts at 0.70 V, ss, 0 C.} 810 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MLNP L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l37 lab=SB}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l38 lab=RB}
@@ -91,8 +107,6 @@ C {devices/lab_pin.sym} 1370 230 0 0 {name=l49 lab=RB}
 C {devices/lab_pin.sym} 1330 200 0 0 {name=l50 lab=SB}
 C {devices/lab_pin.sym} 1370 170 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1370 200 0 0 {name=l52 lab=VDD}
-T {2 um2 latch devices keep the latch
-share of the offset near 0.7 mV sigma} 1060 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MCSB L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l53 lab=SB}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l54 lab=CLKD}
@@ -113,8 +127,6 @@ C {devices/lab_pin.sym} 1870 230 0 0 {name=l65 lab=XN}
 C {devices/lab_pin.sym} 1830 200 0 0 {name=l66 lab=CLKD}
 C {devices/lab_pin.sym} 1870 170 0 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 1870 200 0 0 {name=l68 lab=VDD}
-T {minimum precharge devices
-suffice for a 500 ns phase} 1560 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MISN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l69 lab=S}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l70 lab=SB}
@@ -135,8 +147,6 @@ C {devices/lab_pin.sym} 870 830 0 0 {name=l81 lab=R}
 C {devices/lab_pin.sym} 830 800 0 0 {name=l82 lab=RB}
 C {devices/lab_pin.sym} 870 770 0 0 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 870 800 0 0 {name=l84 lab=VDD}
-T {A long PMOS puts the threshold low and keeps
-S and R low while SB and RB fall together.} 560 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=MQN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 570 0 0 {name=l85 lab=Q}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l86 lab=R}
@@ -177,8 +187,6 @@ C {devices/lab_pin.sym} 1870 830 0 0 {name=l113 lab=QB}
 C {devices/lab_pin.sym} 1830 800 0 0 {name=l114 lab=Q}
 C {devices/lab_pin.sym} 1870 770 0 0 {name=l115 lab=QB_PU}
 C {devices/lab_pin.sym} 1870 800 0 0 {name=l116 lab=VDD}
-T {minimum NOR pair that holds the decision
-and drives one logic input} 1060 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MK0N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l117 lab=CLKB}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l118 lab=CLK}
@@ -199,8 +207,6 @@ C {devices/lab_pin.sym} 270 1330 0 0 {name=l129 lab=CLKS}
 C {devices/lab_pin.sym} 230 1300 0 0 {name=l130 lab=CLKB}
 C {devices/lab_pin.sym} 270 1270 0 0 {name=l131 lab=VDD}
 C {devices/lab_pin.sym} 270 1300 0 0 {name=l132 lab=VDD}
-T {minimum inverters square up
-the ns edges of CLK} -20 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1100 0 0 {name=MD0N L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1070 0 0 {name=l133 lab=CLKD1}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l134 lab=CLKS}
@@ -221,8 +227,6 @@ C {devices/lab_pin.sym} 770 1330 0 0 {name=l145 lab=CLKD}
 C {devices/lab_pin.sym} 730 1300 0 0 {name=l146 lab=CLKD1}
 C {devices/lab_pin.sym} 770 1270 0 0 {name=l147 lab=VDD}
 C {devices/lab_pin.sym} 770 1300 0 0 {name=l148 lab=VDD}
-T {L 0.5 puts CLKD about
-0.5 ns behind CLKS} 480 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=ML0N L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1070 0 0 {name=l149 lab=LATE1}
 C {devices/lab_pin.sym} 980 1100 0 0 {name=l150 lab=CLKD}
@@ -243,8 +247,6 @@ C {devices/lab_pin.sym} 1270 1330 0 0 {name=l161 lab=LATE}
 C {devices/lab_pin.sym} 1230 1300 0 0 {name=l162 lab=LATE1}
 C {devices/lab_pin.sym} 1270 1270 0 0 {name=l163 lab=VDD}
 C {devices/lab_pin.sym} 1270 1300 0 0 {name=l164 lab=VDD}
-T {L 1 holds TRACK low until TAIL
-has settled at VDD} 980 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MTN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1070 0 0 {name=l165 lab=TRACK}
 C {devices/lab_pin.sym} 1480 1100 0 0 {name=l166 lab=CLKS}
@@ -275,5 +277,3 @@ C {devices/lab_pin.sym} 2020 1330 0 0 {name=l185 lab=TRACK_B}
 C {devices/lab_pin.sym} 1980 1300 0 0 {name=l186 lab=TRACK}
 C {devices/lab_pin.sym} 2020 1270 0 0 {name=l187 lab=VDD}
 C {devices/lab_pin.sym} 2020 1300 0 0 {name=l188 lab=VDD}
-T {minimum NOR and inverter,
-loaded only by the switch gates} 1480 1020 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -18,7 +18,7 @@ L 4 60 0 80 0 {}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
 L 4 -60 30 -50 40 {}
-L 4 -50 40 -60 50 {}
+L 4 -60 50 -50 40 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=INP dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=INN dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=CLK dir=in}
