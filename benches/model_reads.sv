@@ -28,10 +28,12 @@ module model_reads;
       .STEP      (step),
       .TRIM      (trim),
       .TIMEOUT   (timeout),
+      .REF       (1'b0),
       .VTH       (vth),
       .COUNT     (count),
       .COND      (cond),
       .TIMED_OUT (timed_out),
+      .REFERENCE (),
       .DONE      (done)
   );
 

@@ -11,9 +11,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORT GROUPS
-set tester_inputs  [get_ports {ROW[*] COL[*] ROW_DIS COL_DIS STEP[*] TRIM[*] TIMEOUT[*]}]
-set switch_outputs [get_ports {ROW_SEL[*] COL_SEL[*] CLAMP_SEL[*] STEP_SEL[*] TRIM_Q[*] RST_INT}]
-set tester_outputs [get_ports {COUNT[*] COND[*] TIMED_OUT DONE}]
+set tester_inputs  [get_ports {ROW[*] COL[*] ROW_DIS COL_DIS STEP[*] TRIM[*] TIMEOUT[*] REF}]
+set switch_outputs [get_ports {ROW_SEL[*] COL_SEL[*] CLAMP_SEL[*] STEP_SEL[*] TRIM_Q[*] REF_BUS_SEL
+                               REF_CLAMP_SEL RST_INT}]
+set tester_outputs [get_ports {COUNT[*] COND[*] TIMED_OUT REFERENCE DONE}]
 
 # DRIVERS AND LOADS
 # Inside the macro CLK arrives through a clkbuf_2 and CMP through a buf_1.

@@ -1,4 +1,4 @@
-// Current into the integrator from the switch array and the detectors, per select state.
+// Current into the integrator from the switch array, detectors and reference sink, per select state.
 `timescale 1ns/1ps
 
 module array_model
@@ -9,6 +9,7 @@ module array_model
     input  logic [15:0] col_sel,
     input  logic [15:0] clamp_sel,
     input  logic [7:0]  step_sel,
+    input  logic        ref_bus_sel,    // reference sink on BUS
     input  real         bus_level,      // V
     output real         bus_current     // A, leaving BUS
 );
@@ -55,8 +56,8 @@ module array_model
   // CURRENT INTO BUS
   // I1 = I3 = n L_c, I2 = (n-1) L_c + J + (n-1) L_r + L_r,sel, I4 = (n-1) L_c + J + (n-1) L_r + P + I_D,
   // with P the selected pixel node's own leakage once its switch is on; the integrator's own leakage is
-  // common to every condition. The sum is redone only when a select
-  // or a detector changes; the selected detector's diode follows the bus level.
+  // common to every condition. A reference read is I1 plus the sink's I_ref. The sum is redone only when
+  // a select or a detector changes; the selected detector's diode follows the bus level.
   real leakage;                        // A, every path but the selected detectors
   real sources;                        // A, sources of the selected detectors
   int  selected;
@@ -86,9 +87,15 @@ module array_model
     end
   end
 
+  // Reference sink
+  real sink;                           // A, while the sink is on BUS
+
+  always @(ref_bus_sel)
+    sink = ref_bus_sel === 1'b1 ? REFERENCE_CURRENT : 0.0;
+
   // Selected detector: its source and its diode at the bias the bus gives it
-  always @(leakage, sources, selected, bus_level)
-    bus_current = leakage + sources +
+  always @(leakage, sources, selected, sink, bus_level)
+    bus_current = leakage + sources + sink +
                   selected * DETECTOR_SATURATION * (1.0 - $exp(-(bus_level - DETCOM_LEVEL) / THERMAL_VOLTAGE));
 
 endmodule

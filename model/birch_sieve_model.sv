@@ -11,10 +11,12 @@ module birch_sieve_model (
     input  logic [2:0]  STEP,
     input  logic [3:0]  TRIM,
     input  logic [1:0]  TIMEOUT,
+    input  logic        REF,
     input  real         VTH,          // V, from the bench
     output logic [15:0] COUNT,
     output logic [1:0]  COND,
     output logic        TIMED_OUT,
+    output logic        REFERENCE,
     output logic        DONE
 );
 
@@ -23,6 +25,7 @@ module birch_sieve_model (
   logic [15:0] clamp_sel;
   logic [7:0]  step_sel;
   logic [3:0]  trim_q;
+  logic        ref_bus_sel;
   logic        rst_int;
   logic        cmp;
   real         bus_current;         // A, leaving BUS
@@ -30,27 +33,32 @@ module birch_sieve_model (
   real         out;                 // V
 
   // LOGIC
+  // The sink on VCLAMP draws nothing from BUS, so REF_CLAMP_SEL goes unused.
   birch_sieve_logic logic_core (
-      .CLK       (CLK),
-      .RST_N     (RST_N),
-      .ROW       (ROW),
-      .COL       (COL),
-      .ROW_DIS   (ROW_DIS),
-      .COL_DIS   (COL_DIS),
-      .STEP      (STEP),
-      .TRIM      (TRIM),
-      .TIMEOUT   (TIMEOUT),
-      .CMP       (cmp),
-      .ROW_SEL   (row_sel),
-      .COL_SEL   (col_sel),
-      .CLAMP_SEL (clamp_sel),
-      .STEP_SEL  (step_sel),
-      .TRIM_Q    (trim_q),
-      .RST_INT   (rst_int),
-      .COUNT     (COUNT),
-      .COND      (COND),
-      .TIMED_OUT (TIMED_OUT),
-      .DONE      (DONE)
+      .CLK           (CLK),
+      .RST_N         (RST_N),
+      .ROW           (ROW),
+      .COL           (COL),
+      .ROW_DIS       (ROW_DIS),
+      .COL_DIS       (COL_DIS),
+      .STEP          (STEP),
+      .TRIM          (TRIM),
+      .TIMEOUT       (TIMEOUT),
+      .REF           (REF),
+      .CMP           (cmp),
+      .ROW_SEL       (row_sel),
+      .COL_SEL       (col_sel),
+      .CLAMP_SEL     (clamp_sel),
+      .STEP_SEL      (step_sel),
+      .TRIM_Q        (trim_q),
+      .REF_BUS_SEL   (ref_bus_sel),
+      .REF_CLAMP_SEL (),
+      .RST_INT       (rst_int),
+      .COUNT         (COUNT),
+      .COND          (COND),
+      .TIMED_OUT     (TIMED_OUT),
+      .REFERENCE     (REFERENCE),
+      .DONE          (DONE)
   );
 
   // ANALOG BLOCKS
@@ -59,6 +67,7 @@ module birch_sieve_model (
       .col_sel     (col_sel),
       .clamp_sel   (clamp_sel),
       .step_sel    (step_sel),
+      .ref_bus_sel (ref_bus_sel),
       .bus_level   (bus_level),
       .bus_current (bus_current)
   );

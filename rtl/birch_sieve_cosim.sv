@@ -15,38 +15,45 @@ module birch_sieve_cosim (
     // 2-5    ROW[3:0]         32-47   CLAMP_SEL[15:0]
     // 6-9    COL[3:0]         48-55   STEP_SEL[7:0]
     // 10     ROW_DIS          56-59   TRIM_Q[3:0]
-    // 11     COL_DIS          60      RST_INT
-    // 12-14  STEP[2:0]        61-76   COUNT[15:0]
-    // 15-18  TRIM[3:0]        77-78   COND[1:0]
-    // 19-20  TIMEOUT[1:0]     79      TIMED_OUT
-    // 21     CMP              80      DONE
-    input  wire [21:0] din,
+    // 11     COL_DIS          60      REF_BUS_SEL
+    // 12-14  STEP[2:0]        61      REF_CLAMP_SEL
+    // 15-18  TRIM[3:0]        62      RST_INT
+    // 19-20  TIMEOUT[1:0]     63-78   COUNT[15:0]
+    // 21     REF              79-80   COND[1:0]
+    // 22     CMP              81      TIMED_OUT
+    //                         82      REFERENCE
+    //                         83      DONE
+    input  wire [22:0] din,
     output wire [31:0] selects,
-    output wire [28:0] controls,
-    output wire [19:0] results
+    output wire [30:0] controls,
+    output wire [20:0] results
 );
 
   birch_sieve_logic logic_core (
-      .CLK       (din[21]),
-      .RST_N     (din[20]),
-      .ROW       (din[19:16]),
-      .COL       (din[15:12]),
-      .ROW_DIS   (din[11]),
-      .COL_DIS   (din[10]),
-      .STEP      (din[9:7]),
-      .TRIM      (din[6:3]),
-      .TIMEOUT   (din[2:1]),
-      .CMP       (din[0]),
-      .ROW_SEL   (selects[31:16]),
-      .COL_SEL   (selects[15:0]),
-      .CLAMP_SEL (controls[28:13]),
-      .STEP_SEL  (controls[12:5]),
-      .TRIM_Q    (controls[4:1]),
-      .RST_INT   (controls[0]),
-      .COUNT     (results[19:4]),
-      .COND      (results[3:2]),
-      .TIMED_OUT (results[1]),
-      .DONE      (results[0])
+      .CLK           (din[22]),
+      .RST_N         (din[21]),
+      .ROW           (din[20:17]),
+      .COL           (din[16:13]),
+      .ROW_DIS       (din[12]),
+      .COL_DIS       (din[11]),
+      .STEP          (din[10:8]),
+      .TRIM          (din[7:4]),
+      .TIMEOUT       (din[3:2]),
+      .REF           (din[1]),
+      .CMP           (din[0]),
+      .ROW_SEL       (selects[31:16]),
+      .COL_SEL       (selects[15:0]),
+      .CLAMP_SEL     (controls[30:15]),
+      .STEP_SEL      (controls[14:7]),
+      .TRIM_Q        (controls[6:3]),
+      .REF_BUS_SEL   (controls[2]),
+      .REF_CLAMP_SEL (controls[1]),
+      .RST_INT       (controls[0]),
+      .COUNT         (results[20:5]),
+      .COND          (results[4:3]),
+      .TIMED_OUT     (results[2]),
+      .REFERENCE     (results[1]),
+      .DONE          (results[0])
   );
 
 endmodule

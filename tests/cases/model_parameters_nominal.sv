@@ -19,6 +19,7 @@ package model_parameters;
   localparam real COMPARATOR_OFFSET_HIGH = 0.0;
   localparam real COMPARATOR_DELAY      = 20e-9;      // s
   localparam real INTEGRATOR_LEAKAGE    = 0.0;        // A
+  localparam real REFERENCE_CURRENT     = 1e-6 / 8192; // A, IREF/8192
   localparam int  PIXEL_POINTS          = 8;
 
   function automatic real step_level(input int step);

@@ -11,18 +11,20 @@ module logic_bench;
     logic [2:0] step;
     logic [3:0] trim;
     logic [1:0] timeout;
+    logic       reference;
   } pins_t;
 
   typedef struct packed {
     logic [15:0] count;
     logic [1:0]  cond;
     logic        timed_out;
+    logic        reference;
   } result_t;
 
   typedef enum int {SYNCHRONIZER, LATCHING, SELECT_OFF, RESET, INTEGRATING, DONE_CYCLE} phase_t;
   typedef enum int {WAITING, SELECTS_OFF, SELECTS_ON} select_mode_t;
 
-  localparam int PINS = 8;                      // seven pins and RST_N
+  localparam int PINS = 9;                      // eight pins and RST_N
   localparam int PRINT_LIMIT = 200;
 
   logic        clk = 1'b0;
@@ -34,15 +36,17 @@ module logic_bench;
   logic [2:0]  step = '0;
   logic [3:0]  trim = '0;
   logic [1:0]  timeout = '0;
+  logic        ref_pin = 1'b0;
   real         vth = 0.70;
   wire  [15:0] count;
   wire  [1:0]  cond;
   wire         timed_out;
+  wire         reference;
   wire         done;
 
   // Under Icarus 13, $isunknown of a concatenation of these nets inside a function reported unknown
   // bits that were not there, so the results are joined once here.
-  wire  [18:0] result_bus = {count, cond, timed_out};
+  wire  [19:0] result_bus = {count, cond, timed_out, reference};
 
   birch_sieve_model model (
       .CLK       (clk),
@@ -54,10 +58,12 @@ module logic_bench;
       .STEP      (step),
       .TRIM      (trim),
       .TIMEOUT   (timeout),
+      .REF       (ref_pin),
       .VTH       (vth),
       .COUNT     (count),
       .COND      (cond),
       .TIMED_OUT (timed_out),
+      .REFERENCE (reference),
       .DONE      (done)
   );
 
@@ -104,6 +110,12 @@ module logic_bench;
     endcase
   endfunction
 
+  // A reference read has every select off whatever the pins, so the sink adds to condition 1's leakage.
+  function automatic real reference_amps(input logic [2:0] step);
+    return model_parameters::REFERENCE_CURRENT + model_parameters::INTEGRATOR_LEAKAGE +
+           16 * model_parameters::column_leakage(step);
+  endfunction
+
   // The comparator decides on falling edges, so a ramp that crosses VTH after T cycles counts T
   // rounded to the nearest integer. Every current below keeps T well away from a half cycle.
   function automatic result_t expected(input pins_t p);
@@ -112,10 +124,14 @@ module logic_bench;
     real     cycles;
     int      limit;
     limit            = limit_of(p.timeout);
-    result.cond      = {~p.row_dis, ~p.col_dis};
+    result.cond      = p.reference ? 2'd0 : {~p.row_dis, ~p.col_dis};
     result.count     = limit;
     result.timed_out = 1'b1;
-    amps = (p.row_dis || p.col_dis) ? 0.0 : current[16 * p.row + p.col];
+    result.reference = p.reference;
+    if (p.reference)
+      amps = reference_amps(p.step);
+    else
+      amps = (p.row_dis || p.col_dis) ? 0.0 : current[16 * p.row + p.col];
     if (amps > 0.0) begin
       cycles = feedback_capacitance(p.trim) * 0.30 / amps / 1e-6;
       if (cycles + 0.5 < limit) begin
@@ -134,8 +150,8 @@ module logic_bench;
   endfunction
 
   function automatic string describe(input pins_t p);
-    return $sformatf("ROW %0d COL %0d ROW_DIS %0d COL_DIS %0d STEP %0d TRIM %0d TIMEOUT %0d",
-                     p.row, p.col, p.row_dis, p.col_dis, p.step, p.trim, p.timeout);
+    return $sformatf("ROW %0d COL %0d ROW_DIS %0d COL_DIS %0d STEP %0d TRIM %0d TIMEOUT %0d REF %0d",
+                     p.row, p.col, p.row_dis, p.col_dis, p.step, p.trim, p.timeout, p.reference);
   endfunction
 
   // SPECIFIED PIN REGISTER AND LATCH
@@ -146,6 +162,7 @@ module logic_bench;
   pins_t        latched;
   select_mode_t mode = WAITING;
   int           held = 0;                       // edges since the selects were applied
+  logic [15:0]  deselected = '0;                // COL_SEL just before the latch edge
   logic         done_before = 1'b0;
   bit           unknown_results = 1'b0;
   bit           unknown_controls = 1'b0;
@@ -162,8 +179,9 @@ module logic_bench;
     edge_index++;
 
     if (latching) begin
-      latched = sampled;
-      mode    = SELECTS_OFF;
+      latched    = sampled;
+      deselected = col_sel;
+      mode       = SELECTS_OFF;
     end else if (applying) begin
       mode = SELECTS_ON;
       held = 0;
@@ -173,7 +191,7 @@ module logic_bench;
       if (mode == SELECTS_ON)
         held++;
     end
-    sampled <= {row, col, row_dis, col_dis, step, trim, timeout};
+    sampled <= {row, col, row_dis, col_dis, step, trim, timeout, ref_pin};
 
     #1;
     if (checking)
@@ -201,25 +219,31 @@ module logic_bench;
     logic [7:0]  step_sel;
     logic [3:0]  trim_q;
     logic        rst_int;
-    row_sel   = model.logic_core.ROW_SEL;
-    col_sel   = model.logic_core.COL_SEL;
-    clamp_sel = model.logic_core.CLAMP_SEL;
-    step_sel  = model.logic_core.STEP_SEL;
-    trim_q    = model.logic_core.TRIM_Q;
-    rst_int   = model.logic_core.RST_INT;
+    logic        ref_bus_sel;
+    logic        ref_clamp_sel;
+    logic        sink_on_bus;
+    row_sel       = model.logic_core.ROW_SEL;
+    col_sel       = model.logic_core.COL_SEL;
+    clamp_sel     = model.logic_core.CLAMP_SEL;
+    step_sel      = model.logic_core.STEP_SEL;
+    trim_q        = model.logic_core.TRIM_Q;
+    rst_int       = model.logic_core.RST_INT;
+    ref_bus_sel   = model.logic_core.REF_BUS_SEL;
+    ref_clamp_sel = model.logic_core.REF_CLAMP_SEL;
 
     // Unknown outputs
     if ($isunknown(result_bus) || $isunknown(done)) begin
       if (!unknown_results)
-        fail($sformatf("unknown result output: COUNT %b COND %b TIMED_OUT %b DONE %b",
-                       count, cond, timed_out, done));
+        fail($sformatf("unknown result output: COUNT %b COND %b TIMED_OUT %b REFERENCE %b DONE %b",
+                       count, cond, timed_out, reference, done));
       unknown_results = 1'b1;
     end else
       unknown_results = 1'b0;
     if ($isunknown(row_sel) || $isunknown(col_sel) || $isunknown(clamp_sel) || $isunknown(step_sel) ||
-        $isunknown(trim_q) || $isunknown(rst_int)) begin
+        $isunknown(trim_q) || $isunknown(rst_int) || $isunknown(ref_bus_sel) ||
+        $isunknown(ref_clamp_sel)) begin
       if (!unknown_controls)
-        fail("unknown select, trim or reset output of the logic");
+        fail("unknown select, trim, sink or reset output of the logic");
       unknown_controls = 1'b1;
     end else
       unknown_controls = 1'b0;
@@ -228,6 +252,17 @@ module logic_bench;
     if (done === 1'b1 && done_before === 1'b1)
       fail("DONE high for more than one cycle");
     done_before = done;
+
+    // Reference sink on BUS from the applying edge of a reference read to the next latch
+    sink_on_bus = mode == SELECTS_ON && latched.reference;
+    if (ref_bus_sel !== sink_on_bus || ref_clamp_sel !== !sink_on_bus) begin
+      if (mode == WAITING)
+        fail($sformatf("REF_BUS_SEL %b REF_CLAMP_SEL %b before the first measurement", ref_bus_sel,
+                       ref_clamp_sel));
+      else
+        fail($sformatf("REF_BUS_SEL %b REF_CLAMP_SEL %b with the selects %s, for %s", ref_bus_sel,
+                       ref_clamp_sel, mode == SELECTS_ON ? "on" : "off", describe(latched)));
+    end
 
     case (mode)
       WAITING: begin
@@ -244,13 +279,16 @@ module logic_bench;
       SELECTS_OFF: begin
         if (row_sel !== 16'd0 || col_sel !== 16'd0)
           fail($sformatf("selects on in the select-off cycle: ROW_SEL %h COL_SEL %h", row_sel, col_sel));
+        if (clamp_sel !== (~deselected & ~decode(latched.col, latched.col_dis || latched.reference)))
+          fail($sformatf("CLAMP_SEL %h in the select-off cycle after COL_SEL %h, for %s", clamp_sel,
+                         deselected, describe(latched)));
         if (rst_int !== 1'b1)
           fail("integrator reset open in the select-off cycle");
       end
       SELECTS_ON: begin
-        if (row_sel !== decode(latched.row, latched.row_dis))
+        if (row_sel !== decode(latched.row, latched.row_dis || latched.reference))
           fail($sformatf("ROW_SEL %h for %s", row_sel, describe(latched)));
-        if (col_sel !== decode(latched.col, latched.col_dis))
+        if (col_sel !== decode(latched.col, latched.col_dis || latched.reference))
           fail($sformatf("COL_SEL %h for %s", col_sel, describe(latched)));
         if (clamp_sel !== ~col_sel)
           fail($sformatf("CLAMP_SEL %h with COL_SEL %h", clamp_sel, col_sel));
@@ -275,23 +313,35 @@ module logic_bench;
                      model.logic_core.COL_SEL, model.logic_core.CLAMP_SEL));
   end
 
+  // SINK SWITCHES
+  // The sink must never float or starve, so its two switches are checked 1 ps after either changes.
+  always @(model.logic_core.REF_BUS_SEL, model.logic_core.REF_CLAMP_SEL) begin
+    #0.001;
+    if (checking && model.logic_core.REF_BUS_SEL !== !model.logic_core.REF_CLAMP_SEL)
+      fail($sformatf("sink switches not complementary: REF_BUS_SEL %b REF_CLAMP_SEL %b",
+                     model.logic_core.REF_BUS_SEL, model.logic_core.REF_CLAMP_SEL));
+  end
+
   // RESET STATE
   always @(negedge rst_n) begin
     mode = WAITING;
     #1;
-    if (checking && (done !== 1'b0 || model.logic_core.ROW_SEL !== 16'd0 ||
+    if (checking && (done !== 1'b0 || reference !== 1'b0 || model.logic_core.ROW_SEL !== 16'd0 ||
                      model.logic_core.COL_SEL !== 16'd0 || model.logic_core.CLAMP_SEL !== 16'hffff ||
-                     model.logic_core.RST_INT !== 1'b1))
-      fail($sformatf("RST_N low left DONE %b ROW_SEL %h COL_SEL %h CLAMP_SEL %h RST_INT %b", done,
+                     model.logic_core.RST_INT !== 1'b1 || model.logic_core.REF_BUS_SEL !== 1'b0 ||
+                     model.logic_core.REF_CLAMP_SEL !== 1'b1))
+      fail($sformatf({"RST_N low left DONE %b REFERENCE %b ROW_SEL %h COL_SEL %h CLAMP_SEL %h ",
+                      "RST_INT %b REF_BUS_SEL %b REF_CLAMP_SEL %b"}, done, reference,
                      model.logic_core.ROW_SEL, model.logic_core.COL_SEL, model.logic_core.CLAMP_SEL,
-                     model.logic_core.RST_INT));
+                     model.logic_core.RST_INT, model.logic_core.REF_BUS_SEL,
+                     model.logic_core.REF_CLAMP_SEL));
   end
 
   // STIMULUS
   int unsigned release_edge;
 
   task automatic drive(input pins_t p);
-    {row, col, row_dis, col_dis, step, trim, timeout} = p;
+    {row, col, row_dis, col_dis, step, trim, timeout, ref_pin} = p;
     vth = 0.70 + 0.05 * p.step;
   endtask
 
@@ -329,6 +379,8 @@ module logic_bench;
       fail($sformatf("%s: COUNT %0d, expected %0d", where, got.count, want.count));
     if (got.timed_out !== want.timed_out)
       fail($sformatf("%s: TIMED_OUT %b, expected %b", where, got.timed_out, want.timed_out));
+    if (got.reference !== want.reference)
+      fail($sformatf("%s: REFERENCE %b, expected %b", where, got.reference, want.reference));
   endfunction
 
   // After a change, a result cannot come sooner than a latch, the select-off cycle, 16 reset cycles
@@ -366,7 +418,8 @@ module logic_bench;
 
   // PIN CHANGES
   int covered [PINS][6];                        // runs by pin and phase_t
-  string pin_names [PINS] = '{"ROW", "COL", "ROW_DIS", "COL_DIS", "STEP", "TRIM", "TIMEOUT", "RST_N"};
+  string pin_names [PINS] = '{"ROW", "COL", "ROW_DIS", "COL_DIS", "STEP", "TRIM", "TIMEOUT", "REF",
+                              "RST_N"};
 
   function automatic string phase_name(input phase_t phase);
     case (phase)
@@ -472,7 +525,7 @@ module logic_bench;
     set_current(11, 1, current_for(8, 63));
     set_current(11, 2, current_for(8, 70));
 
-    base = {4'd5, 4'd9, 1'b0, 1'b0, 3'd2, 4'd8, 2'd0};       // ROW 5, COL 9, STEP 2, TRIM 8
+    base = {4'd5, 4'd9, 1'b0, 1'b0, 3'd2, 4'd8, 2'd0, 1'b0}; // ROW 5, COL 9, STEP 2, TRIM 8
 
     // CONDITIONS
     for (int condition = 1; condition <= 4; condition++) begin
@@ -526,6 +579,31 @@ module logic_bench;
       measure(p, 1, "step");
     end
 
+    // REFERENCE READS
+    // Every select is off whatever the address and the disables, and the sink alone counts 162 at
+    // TRIM 8 and 123 at TRIM 0. At the shortest timeout the read times out.
+    for (int condition = 1; condition <= 4; condition++) begin
+      p = base;
+      p.reference = 1'b1;
+      p.timeout   = 2'd1;
+      p.row_dis   = condition < 3;
+      p.col_dis   = condition == 1 || condition == 3;
+      measure(p, 2, $sformatf("reference read, disables of condition %0d", condition));
+    end
+    p = base;
+    p.reference = 1'b1;
+    p.timeout   = 2'd1;
+    p.trim      = 4'd0;
+    measure(p, 1, "reference read at trim code 0");
+    p.trim = 4'd8;
+    p.step = 3'd6;
+    p.row  = 4'd7;
+    p.col  = 4'd3;
+    measure(p, 1, "reference read at step 6");
+    p = base;
+    p.reference = 1'b1;
+    measure(p, 2, "reference read at the shortest timeout");
+
     // ADDRESS WALKS
     for (int index = 0; index < 16; index++) begin
       p = base;
@@ -563,14 +641,22 @@ module logic_bench;
     other = p;
     other.timeout = 2'd1;
     sweep(6, p, other);
-    sweep(7, base, base);
+    p = base;
+    p.timeout = 2'd1;
+    other = p;
+    other.reference = 1'b1;
+    sweep(7, p, other);
+    sweep(7, other, p);
+    sweep(8, base, base);
+    sweep(8, other, other);
 
     // PHASE COVERAGE
     for (int pin = 0; pin < PINS; pin++) begin
-      $display("%-8s changes: latching %0d, select-off %0d, reset %0d, integration %0d, DONE %0d",
-               pin_names[pin], covered[pin][LATCHING], covered[pin][SELECT_OFF], covered[pin][RESET],
+      $display({"%-8s changes: synchronizer %0d, latching %0d, select-off %0d, reset %0d, ",
+                "integration %0d, DONE %0d"}, pin_names[pin], covered[pin][SYNCHRONIZER],
+               covered[pin][LATCHING], covered[pin][SELECT_OFF], covered[pin][RESET],
                covered[pin][INTEGRATING], covered[pin][DONE_CYCLE]);
-      for (int phase = LATCHING; phase <= DONE_CYCLE; phase++)
+      for (int phase = SYNCHRONIZER; phase <= DONE_CYCLE; phase++)
         if (covered[pin][phase] == 0)
           fail($sformatf("no change of %s fell in %s", pin_names[pin], phase_name(phase_t'(phase))));
     end

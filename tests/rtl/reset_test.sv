@@ -12,46 +12,54 @@ module reset_test;
   logic [2:0]  step;
   logic [3:0]  trim;
   logic [1:0]  timeout;
+  logic        ref_pin;
   logic        cmp = 1'b0;
   wire  [15:0] row_sel;
   wire  [15:0] col_sel;
   wire  [15:0] clamp_sel;
   wire  [7:0]  step_sel;
   wire  [3:0]  trim_q;
+  wire         ref_bus_sel;
+  wire         ref_clamp_sel;
   wire         rst_int;
   wire  [15:0] count;
   wire  [1:0]  cond;
   wire         timed_out;
+  wire         reference;
   wire         done;
 
-  wire  [80:0] outputs = {row_sel, col_sel, clamp_sel, step_sel, trim_q, rst_int,
-                          count, cond, timed_out, done};
-  logic [80:0] unknown = '0;     // output bits seen as X or Z
+  wire  [83:0] outputs = {row_sel, col_sel, clamp_sel, step_sel, trim_q, ref_bus_sel, ref_clamp_sel,
+                          rst_int, count, cond, timed_out, reference, done};
+  logic [83:0] unknown = '0;     // output bits seen as X or Z
   logic        checking = 1'b0;
   int          seed = 1;
   int          total;
 
   birch_sieve_logic dut (
-      .CLK       (clk),
-      .RST_N     (rst_n),
-      .ROW       (row),
-      .COL       (col),
-      .ROW_DIS   (row_dis),
-      .COL_DIS   (col_dis),
-      .STEP      (step),
-      .TRIM      (trim),
-      .TIMEOUT   (timeout),
-      .CMP       (cmp),
-      .ROW_SEL   (row_sel),
-      .COL_SEL   (col_sel),
-      .CLAMP_SEL (clamp_sel),
-      .STEP_SEL  (step_sel),
-      .TRIM_Q    (trim_q),
-      .RST_INT   (rst_int),
-      .COUNT     (count),
-      .COND      (cond),
-      .TIMED_OUT (timed_out),
-      .DONE      (done)
+      .CLK           (clk),
+      .RST_N         (rst_n),
+      .ROW           (row),
+      .COL           (col),
+      .ROW_DIS       (row_dis),
+      .COL_DIS       (col_dis),
+      .STEP          (step),
+      .TRIM          (trim),
+      .TIMEOUT       (timeout),
+      .REF           (ref_pin),
+      .CMP           (cmp),
+      .ROW_SEL       (row_sel),
+      .COL_SEL       (col_sel),
+      .CLAMP_SEL     (clamp_sel),
+      .STEP_SEL      (step_sel),
+      .TRIM_Q        (trim_q),
+      .REF_BUS_SEL   (ref_bus_sel),
+      .REF_CLAMP_SEL (ref_clamp_sel),
+      .RST_INT       (rst_int),
+      .COUNT         (count),
+      .COND          (cond),
+      .TIMED_OUT     (timed_out),
+      .REFERENCE     (reference),
+      .DONE          (done)
   );
 
   // CLOCK AND CHECKER
@@ -59,13 +67,13 @@ module reset_test;
 
   always #50
     if (checking)
-      for (int i = 0; i < 81; i++)
+      for (int i = 0; i < $bits(outputs); i++)
         if ($isunknown(outputs[i]))
           unknown[i] = 1'b1;
 
   // PIN STIMULUS
   task automatic random_pins;
-    {row, col, row_dis, col_dis, step, trim} = $random(seed);
+    {row, col, row_dis, col_dis, step, trim, ref_pin} = $random(seed);
     timeout = 2'd0;
   endtask
 
@@ -94,7 +102,7 @@ module reset_test;
     repeat (500) @(posedge clk);
 
     total = 0;
-    for (int i = 0; i < 81; i++)
+    for (int i = 0; i < $bits(outputs); i++)
       total += unknown[i];
     $display("unknown_outputs = %0d", total);
     if (total > 0)
