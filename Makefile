@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
-CELLS := array_column bias_dac integrator ota trim_array reset_switch comparator bias_mirror
+CELLS := array_column bias_dac integrator ota trim_array reset_switch comparator bias_mirror reference_sink
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/birch_sieve.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

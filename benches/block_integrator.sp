@@ -33,7 +33,8 @@ xcolumn VDD VSS ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 RO
 * current from BUS into the column
 vsense BUS COLUMN_BUS 0
 xdac VREF STEPSEL0 STEPSEL1 STEPSEL2 STEPSEL3 STEPSEL4 STEPSEL5 STEPSEL6 STEPSEL7 VSTEP VCLAMP DETCOM VDD VSS bias_dac
-xmirror IREF IBIAS VSS bias_mirror
+* The reference branch is unused here, so IDIV is tied to VDD.
+xmirror IREF IBIAS VDD VSS bias_mirror
 xintegrator BUS VSTEP OUT RST TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VDD VSS integrator_bus
 xcomparator OUT VTH CLK_CMP DECISION VDD VSS comparator
 xdrive_rst RST_L VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2

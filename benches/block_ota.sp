@@ -13,7 +13,8 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vstep VSTEP 0 {step_level}
 iref 0 IREF 1u
-xmirror IREF IBIAS VSS bias_mirror
+* The reference branch is unused here, so IDIV is tied to VDD.
+xmirror IREF IBIAS VDD VSS bias_mirror
 
 * BUS AND CONTROLS
 vbus BUS 0 {step_level}

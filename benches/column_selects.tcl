@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Types out benches/column_selects.spice: the macro's analog core for the column bench, from the same
 # netlist/core.tcl as the macro top, with static gate levels where the drivers would be. Row 5 and
-# column 9 are selected, every other column is clamped and the trim code is 8. Also types out
+# column 9 are selected, every other column is clamped, the trim code is 8 and the reference sink is
+# steered to VCLAMP. Also types out
 # benches/short_nets.spice, the macro's short-net loads, for the model's integrator block deck.
 # Run from the project root: tclsh benches/column_selects.tcl
 
@@ -35,6 +36,8 @@ for {set k 0} {$k < 8} {incr k} {
     append text "vstepsel$k stepsel${k}_SOURCE 0 {step == $k ? vdd : 0}\nrstepsel$k stepsel${k}_SOURCE STEPSEL$k 1k\n"
 }
 for {set b 0} {$b < 4} {incr b} {append text [level trim$b TRIM$b [expr {($trim >> $b) & 1}]]}
+append text [level sinkbus SINKBUS 0]
+append text [level sinkclamp SINKCLAMP 1]
 append text "* The clock is held high, which the macro's inverter gives the comparator while CLK is low.\n"
 append text [level clock_cmp CLK_CMP 1]
 

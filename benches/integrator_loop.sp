@@ -5,7 +5,8 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 VHIGH HIGH 0 {vdd}
 IREF 0 IREF 1u
-XMIRROR IREF IBIAS VSS bias_mirror
+* The reference branch is unused here, so IDIV is tied to VDD.
+XMIRROR IREF IBIAS VDD VSS bias_mirror
 
 * Step 1 puts OUT lowest, where the OTA's gain is least.
 VTAP TAP 0 0.45

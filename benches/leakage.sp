@@ -22,9 +22,14 @@ vbus_integrator BUS_INTEGRATOR 0 0.65
 vstep_integrator STEP_INTEGRATOR 0 0.65
 vout_integrator OUT_INTEGRATOR 0 0.95
 iref_integrator 0 IREF_INTEGRATOR 1u
-xmirror_integrator IREF_INTEGRATOR BIAS_INTEGRATOR 0 bias_mirror
+xmirror_integrator IREF_INTEGRATOR BIAS_INTEGRATOR IDIV_INTEGRATOR 0 bias_mirror
 xintegrator BUS_INTEGRATOR STEP_INTEGRATOR OUT_INTEGRATOR SELECT_OFF SELECT_ON SELECT_OFF SELECT_OFF SELECT_OFF
 + BIAS_INTEGRATOR SELECT_ON 0 integrator_bus
+
+* REFERENCE SINK
+* Steered to VCLAMP, as in every read but a reference read, so its BUS switch's drain junction is in the
+* floor. The integrator's mirror feeds it, as in the macro.
+xreference IDIV_INTEGRATOR BUS VCLAMP SELECT_OFF SELECT_ON SELECT_ON 0 reference_sink
 
 .control
 set num_threads=1

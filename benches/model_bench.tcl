@@ -177,6 +177,8 @@ proc model::measure_parameters {} {
     dict set keys dark $ramp_keys
     dict set decks ota [deck block_ota.sp {}]
     dict set keys ota {ota_offset ota_gain}
+    dict set decks reference [deck reference.sp {}]
+    dict set keys reference {sink_pa}
     foreach {name level} {comparator_low 0.75 comparator_high 0.95} {
         dict set decks $name [deck comparator.sp [list {\.param common_mode=0\.8} ".param common_mode=$level"]]
         dict set keys $name {offset_mv delay_ns}
@@ -227,6 +229,7 @@ proc model::derive {figures} {
     }
     dict set p OTA_OFFSET [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
     dict set p OTA_GAIN [dict get $figures ota ota_gain]
+    dict set p REFERENCE_CURRENT [expr {[dict get $figures reference sink_pa] * 1e-12}]
     dict set p DETCOM_LEVEL [dict get $figures step5 detcom_level]
     dict set p COMPARATOR_LEVEL_LOW 0.75
     dict set p COMPARATOR_LEVEL_HIGH 0.95
@@ -322,6 +325,7 @@ proc model::write_package {parameters} {
     puts [format "model_comparator_offset_mv = %.4f" [expr {[dict get $p COMPARATOR_OFFSET_HIGH] * 1e3}]]
     puts [format "model_comparator_delay_ns = %.2f" [expr {[dict get $p COMPARATOR_DELAY] * 1e9}]]
     puts [format "model_integrator_leakage_pa = %.5f" [expr {[dict get $p INTEGRATOR_LEAKAGE] * 1e12}]]
+    puts [format "model_reference_current_pa = %.4f" [expr {[dict get $p REFERENCE_CURRENT] * 1e12}]]
     puts [format "model_pedestal_step5_fc = %.5f" [expr {[dict get $table pedestal_charge 5] * 1e15}]]
     puts [format "model_column_leakage_step5_pa = %.5f" [expr {[dict get $table column_leakage 5] * 1e12}]]
     puts [format "model_line_leakage_step5_pa = %.5f" [expr {[dict get $table line_leakage 5] * 1e12}]]
@@ -469,9 +473,10 @@ proc model::condition4_counts {codes} {
 }
 
 # WHOLE CIRCUIT
-# Condition 4 alone of the whole-circuit deck, at a code, step and detector current
+# Condition 4 alone of the whole-circuit deck, at a code, step and detector current, with no
+# reference read before it
 proc model::whole_deck {code step stop} {
-    return [deck whole.sp [list {\.param step=5 trim=8} ".param step=$step trim=$code" \
+    return [deck whole.sp [list {\.param step=5 trim=8} ".param step=$step trim=$code" {\.param reference=1} ".param reference=0" \
         {t_stop=380u} "t_stop=$stop" {conditions=2} {conditions=1}]]
 }
 

@@ -9,7 +9,8 @@ VHIGH HIGH 0 {vdd}
 VLOW LOW 0 0
 VREF VREF 0 1.0
 IREF 0 IREF 1u
-XMIRROR IREF IBIAS VSS bias_mirror
+* The reference branch is unused here, so IDIV is tied to VDD.
+XMIRROR IREF IBIAS VDD VSS bias_mirror
 
 * STEP 5
 * VSTEP (0.65 V) and DETCOM (0.40 V) come from the bias DAC in place of the 10 kOhm tap of the other

@@ -26,7 +26,8 @@ XINTEGRATOR BUS INN VSTEP OUT RST HIGH HIGH HIGH HIGH IBIAS VDD VSS integrator
 VINJECT INN BUS dc 0 ac 0
 IINJECT VSS INN dc 0 ac 0
 IREF VSS IREF 1u
-XMIRROR IREF IBIAS VSS bias_mirror
+* The reference branch is unused here, so IDIV is tied to VDD.
+XMIRROR IREF IBIAS VDD VSS bias_mirror
 XCOMPARATOR OUT THRESHOLD HIGH DECISION VDD VSS comparator
 .ends
 

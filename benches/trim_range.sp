@@ -9,7 +9,8 @@ VTAP TAP 0 0.65
 RTAP TAP VSTEP 10k
 VDETCOM DETCOM 0 0.40
 IREF 0 IREF 1u
-XMIRROR IREF IBIAS VSS bias_mirror
+* The reference branch is unused here, so IDIV is tied to VDD.
+XMIRROR IREF IBIAS VDD VSS bias_mirror
 
 * CONTROLS
 * Reset is held from the operating point and released at 2 us with a 0.5 ns edge.

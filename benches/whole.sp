@@ -1,7 +1,10 @@
-Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at the 64-cycle timeout
-* Pixel 89 (row 5, column 9) carries 100 pA. At t_change the tester disables both selects and lowers the
-* timeout, which restarts the running measurement; only the DONE after that change is judged for condition 1.
-* t_change leaves room for a condition-4 count of 260, above the 235 of the typical code at ss.
+Birch-sieve whole circuit: reference read, condition 4 at 100 pA and 250 mV, then condition 1 at the 64-cycle timeout
+* Pixel 89 (row 5, column 9) carries 100 pA. REF is high from the start, so the first measurement is a
+* reference read; at t_reference REF falls, which restarts the running measurement as condition 4. At
+* change_at the tester disables both selects and lowers the timeout, which restarts it again; only the
+* DONE after each change is judged. t_reference leaves room for a reference count of 205, above the 194
+* of the typical code at ss, and change_at for a condition-4 count of 260, above its 235 at ss.
+* With reference=0 (the model's whole-circuit reads) condition 4 is read from the start, as before.
 
 .include $ROOT/benches/detectors.spice
 .include $ROOT/netlist/switch_array.spice
@@ -12,14 +15,23 @@ Birch-sieve whole circuit: condition 4 at 100 pA and 250 mV, then condition 1 at
 
 .param selected_pixel=89 detector_current=100p neighbour_current=100p
 .param t_change=290u t_stop=380u edge=5n conditions=2
+.param reference=1
+.param t_reference=235u
 .param step=5 trim=8
+.param t_condition4={reference * t_reference}
+.param change_at={t_condition4 + t_change}
 .csparam half = {vdd / 2}
-.csparam change_time = {t_change}
-.csparam stop_time = {t_stop}
+.csparam reference_read = {reference}
+.csparam reference_time = {t_reference}
+.csparam condition4_time = {t_condition4}
+.csparam change_time = {change_at}
+.csparam stop_time = {t_condition4 + t_stop}
 .csparam both_conditions = {conditions}
 .csparam commanded = {0.40 + 0.05 * step}
 .csparam detector_current = {detector_current}
 .csparam cf_nominal = {50e-15 + 2.0e-15 * trim}
+* The reference that a tester knows: IREF / 8192, with IREF the bench's 1 uA
+.csparam reference_nominal = {1u / 8192}
 
 * SUPPLIES AND REFERENCES
 vdd VDD 0 {vdd}
@@ -39,7 +51,7 @@ rclk CLK_SOURCE CLK 50
 
 .control
 set num_threads=1
-save v(M_DONE) v(M_TIMED_OUT) v(M_COND1) v(M_COND0)
+save v(M_DONE) v(M_TIMED_OUT) v(M_COND1) v(M_COND0) v(M_REFERENCE) v(xdut.SINKBUS)
 + v(M_COUNT15) v(M_COUNT14) v(M_COUNT13) v(M_COUNT12) v(M_COUNT11) v(M_COUNT10) v(M_COUNT9) v(M_COUNT8)
 + v(M_COUNT7) v(M_COUNT6) v(M_COUNT5) v(M_COUNT4) v(M_COUNT3) v(M_COUNT2) v(M_COUNT1) v(M_COUNT0)
 + v(xdut.OUT) v(VTH) v(xdut.RST) v(xdut.BUS) v(xdut.VSTEP) i(vdd)
@@ -64,11 +76,37 @@ option xtrtol=7
 option method=gear
 tran 1u $&stop_time 0 1u
 
+* REFERENCE READ
+* the first DONE after start-up, before REF falls
+let count_reference = 0
+let reference_valid = 0
+if reference_read eq 1
+  meas tran t_done_reference when v(M_DONE)=half rise=1
+  let t_read_reference = t_done_reference + 0.5u
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran level_reference_$bit find v(M_COUNT$bit) at=$&t_read_reference
+    let count_reference = count_reference + weight * (level_reference_$bit gt half)
+    let weight = weight * 2
+  end
+  meas tran cond_reference_high find v(M_COND1) at=$&t_read_reference
+  meas tran cond_reference_low find v(M_COND0) at=$&t_read_reference
+  meas tran tag_reference find v(M_REFERENCE) at=$&t_read_reference
+  meas tran flag_reference find v(M_TIMED_OUT) at=$&t_read_reference
+  let cond_reference = 2 * (cond_reference_high gt half) + (cond_reference_low gt half)
+  let reference_valid = (t_done_reference lt reference_time) * (tag_reference gt half) * (cond_reference eq 0)
+  let reference_valid = reference_valid * (flag_reference lt half)
+  if reference_valid eq 0
+    echo reference read not done before REF fell, or tagged wrongly
+  end
+end
+
 * CONDITION 4
-* the first reset release after start-up opens the condition-4 integration
-meas tran t_open4 when v(xdut.RST)=half fall=1
+* the first reset release after the reference read, or after start-up without one, opens the
+* condition-4 integration
+meas tran t_open4 when v(xdut.RST)=half fall=1 td=$&condition4_time
 meas tran t_cross4 when v(xdut.OUT)=v(VTH) rise=1 from=$&t_open4
-meas tran t_done4 when v(M_DONE)=half rise=1
+meas tran t_done4 when v(M_DONE)=half rise=1 td=$&condition4_time
 let t_read4 = t_done4 + 0.5u
 let count4 = 0
 let weight = 1
@@ -79,7 +117,11 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 meas tran cond4_high find v(M_COND1) at=$&t_read4
 meas tran cond4_low find v(M_COND0) at=$&t_read4
+meas tran tag4 find v(M_REFERENCE) at=$&t_read4
 let cond4 = 2 * (cond4_high gt half) + (cond4_low gt half)
+if tag4 gt half
+  let cond4 = -1
+end
 
 * CURRENT THE ARRAY DELIVERS TO BUS
 * ngspice reports a BSIM4 drain current as |Ids| once the device runs reversed, and the selected
@@ -110,11 +152,24 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let ibus = ibus - @m.xdut.xarray.xcol{$column}.xmc.msky130_fd_pr__nfet_01v8[ibd]
 end
 meas tran array_current avg ibus from=$&t_open4 to=$&t_cross4
-let read_current = cf_nominal * 0.3 / (count4 * 1u)
-let read_error_pct = abs(read_current / array_current - 1) * 100
+* The referenced read converts with I = (I_ref + I1) count_reference / count4, with I_ref the nominal
+* IREF / 8192 and I1 taken as zero, because condition 1 times out at 64 cycles. The nominal-Cf read is
+* printed beside it so that the MIM spread stays in view.
+let read_current_nominal = cf_nominal * 0.3 / (count4 * 1u)
+let read_error_nominal_pct = abs(read_current_nominal / array_current - 1) * 100
+let read_current = read_current_nominal
+let read_error_pct = read_error_nominal_pct
+if reference_read eq 1
+  let read_current = reference_nominal * count_reference / count4
+  let read_error_pct = abs(read_current / array_current - 1) * 100
+  if reference_valid eq 0
+    let read_error_pct = 100
+  end
+end
 if cond4 ne 3
-  echo condition 4 result carries COND $&cond4
+  echo condition 4 result carries COND $&cond4 or the reference tag
   let read_error_pct = 100
+  let read_error_nominal_pct = 100
 end
 
 * supply current over the condition-4 integration
@@ -135,13 +190,16 @@ if both_conditions eq 2
   meas tran cond1_high find v(M_COND1) at=$&t_read1
   meas tran cond1_low find v(M_COND0) at=$&t_read1
   meas tran flag1 find v(M_TIMED_OUT) at=$&t_read1
+  meas tran tag1 find v(M_REFERENCE) at=$&t_read1
   let cond1 = 2 * (cond1_high gt half) + (cond1_low gt half)
-  let timeout_flag = (flag1 gt half) * (cond1 eq 0) * (count1 eq 64)
+  let timeout_flag = (flag1 gt half) * (cond1 eq 0) * (count1 eq 64) * (tag1 lt half)
 
   * COLUMN LINES at the end of each reset
+  * the first reset is the reference read's, or condition 4's again without one
+  meas tran t_open0 when v(xdut.RST)=half fall=1
   meas tran t_open1 when v(xdut.RST)=half fall=1 td=$&change_time
   let float_worst = 0
-  foreach reset 4 1
+  foreach reset 0 4 1
     let t_end = t_open$reset - 50n
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran line_$reset$column find v(xdut.COL$column) at=$&t_end
@@ -153,13 +211,20 @@ if both_conditions eq 2
   end
 end
 
+if reference_read eq 1
+  echo count_reference = $&count_reference
+  echo reference_valid = $&reference_valid
+end
 echo count4 = $&count4
 echo cond4 = $&cond4
 let array_current_pa = array_current * 1e12
 let read_current_pa = read_current * 1e12
+let read_current_nominal_pa = read_current_nominal * 1e12
 let supply_ua = supply_mean * 1e6
 echo array_current_pa = $&array_current_pa
 echo read_current_pa = $&read_current_pa
+echo read_current_nominal_pa = $&read_current_nominal_pa
+echo read_error_nominal_pct = $&read_error_nominal_pct
 echo read_error_pct = $&read_error_pct
 echo supply_ua = $&supply_ua
 if both_conditions eq 2

@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # Types out benches/whole_pins.spice: the tester's pins for whole-circuit decks. Row 5 and column 9, with
-# STEP and TRIM from the deck's parameters step and trim and timeout code 1 until t_change; then both
-# selects are disabled and the timeout code drops to 0. Run from the project root: tclsh benches/whole_pins.tcl
+# STEP and TRIM from the deck's parameters step and trim and timeout code 1 until change_at; then both
+# selects are disabled and the timeout code drops to 0. REF follows the deck's parameters reference and
+# t_reference. Run from the project root: tclsh benches/whole_pins.tcl
 
 proc pin {name start {after ""}} {
     if {$after eq ""} {
         set source "vpin_$name P_${name}_SOURCE 0 $start"
     } else {
-        set source "vpin_$name P_${name}_SOURCE 0 pwl(0 $start {t_change} $start {t_change + edge} $after)"
+        set source "vpin_$name P_${name}_SOURCE 0 pwl(0 $start {change_at} $start {change_at + edge} $after)"
     }
     return "$source\nrpin_$name P_${name}_SOURCE P_$name 1k\ncpin_$name P_$name 0 50f\n"
 }
@@ -32,6 +33,10 @@ append text [pin ROW_DIS 0 {{vdd}}]
 append text [pin COL_DIS 0 {{vdd}}]
 append text [pin TIMEOUT1 0]
 append text [pin TIMEOUT0 {{vdd}} 0]
+# REF is high from the start for the reference read when the deck sets reference=1, and falls at
+# t_reference, which restarts the measurement as condition 4.
+append text "vpin_REF P_REF_SOURCE 0 pwl(0 {vdd * reference} {t_reference} {vdd * reference} {t_reference + edge} 0)\n"
+append text "rpin_REF P_REF_SOURCE P_REF 1k\ncpin_REF P_REF 0 50f\n"
 set file [open benches/whole_pins.spice w]
 puts -nonewline $file $text
 close $file

@@ -45,8 +45,9 @@ that covers it. Every entry is now covered by a run in CI.
      - serious
      - Every pin is latched, a change from latching to DONE restarts the measurement, the timeout compare
        is count >= limit, COND reports the latched condition, and the test software rejects a wrong tag.
-     - whole bench (judges only the DONE after the change, with its COND); tcltest records-wrong-cond;
-       the logic bench that changes each pin in each phase is open.
+     - whole bench (judges only the DONE after each change, with its COND and REFERENCE tags); logic
+       bench changing each pin, REF included, in each phase (row logic_bench) and its fault
+       timeout_left_out_of_restart; tcltest records-wrong-cond.
    * - R5
      - The bench diode with EG 1.11 eV scales IS with temperature, so a 5 pA detector carries 7 pA at
        70 C and floating pixels sit at the wrong level.
@@ -54,14 +55,16 @@ that covers it. Every entry is now covered by a run in CI.
      - Bench detectors have IS 10 fA, XTI 0 and EG 0. Read errors are taken against the current that the
        array delivers to BUS, summed from the selected detector and every leakage path of the array.
        The column switches' own drain currents can't be averaged in a transient (design notes).
-     - whole and column benches at every corner; the agree bench is open.
+     - whole and column benches at every corner; agree bench at every corner (row model_agreement).
    * - R6
      - The selected pixel floats at a level set by its own current in condition 2, so its row switch
        leaks about a tenth of its neighbours' and 0.84 L_r stays in I_D.
      - serious
      - Long-channel row switches with negative V_GS keep the 15 off row switches of a column under 2 pA at
-       ff, 70 C. The model will take L_r from the pixel and column voltages.
-     - open: the model's leakage deck and model_id_hot.
+       ff, 70 C. The model takes L_r from the pixel and column voltages, and the floating pixel's level
+       from its own current.
+     - the array block deck (benches/block_array.sp) in the cancel bench at ff, and row model_id_hot
+       with 100 pA neighbours around 5 pA detectors; fault row_switches_low_threshold.
    * - R7
      - Clamped conditions 1 and 3 carry only femtoamps below about 60 C and time out, flagging every I_D.
      - minor
