@@ -16,7 +16,7 @@ set digital_in [lmap pin $pins {string cat d_ $pin}]
 
 # Outputs that drive the macro's drivers, then results that the bench only observes
 set drives [concat [bits ROWSEL_L 15] [bits COLSEL_L 15] [bits CLAMPSEL_L 15] [bits STEPSEL_L 7] \
-                [bits TRIM_L 3] SINKBUS_L SINKCLAMP_L RST_L]
+                [bits TRIM_L 3] SINKBUS_L RST_L]
 set results [concat [bits M_COUNT 15] [bits M_COND 1] M_TIMED_OUT M_REFERENCE M_DONE]
 set digital_out [lmap net [concat $drives $results] {string cat q_ $net}]
 

@@ -46,6 +46,13 @@ rth VTH_SOURCE VTH 1k
 vclk CLK_SOURCE 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk CLK_SOURCE CLK 50
 
+* STARTING STATE
+* The operating point sees the logic's outputs before reset, with no step tap on VCLAMP, and the sink's
+* drain would sit near 0 V with it, from where the sink needs over a millisecond to settle. VCLAMP
+* starts at the step's level instead, as the tester's earlier reads at the step leave it; the reset then
+* selects step 0 for a few cycles until the pins are latched.
+.ic v(xdut.VCLAMP)={0.40 + 0.05 * step}
+
 * PINS through 1 kOhm with 5 ns edges
 .include $ROOT/benches/whole_pins.spice
 

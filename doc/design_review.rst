@@ -5,8 +5,12 @@ The plan was reviewed before design started, by reviewers who had no part in it 
 cases through the requirements and the plan. A second reading of the plan later added case S1, and a
 review of the plan for the drawn integrator, the model and the logic flow added cases V1 to V5. The
 reviews of the first cut asked for the repairs T1 to T6, and drawing the integrator met cases D1 to D4.
-Each entry gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it. Every entry is now covered by a run in CI.
+The review of the specification's landing asked for the repairs U1 to U6, and the review of the plan
+beyond the specification found cases W1 to W6, of which W2 to W5 belong to the reference read and are
+below; W1 (the test diode) and W6 (the drawn comparator and DAC) will join the table with their parts.
+Building the reference read met case E1. Each entry gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Every entry is covered by a run in CI except the
+noise estimate of R10 and the sink's settling in E1, whose benches no row judges.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +92,8 @@ that covers it. Every entry is now covered by a run in CI.
      - OTA noise times 1 + C_BUS/Cf and a low finite gain would eat the 50 mV budget.
      - minor
      - DC gain of 66 dB or more, input pair no larger than the offset needs.
-     - stability bench prints dc_gain_db; the datasheet's .noise estimate is open.
+     - stability bench at every corner (row integrator_dc_gain); the noise bench, run outside CI by
+       `signoff sim` at each corner, gives the datasheet's estimate, 0.85% of a 100 pA read at ff.
    * - R11
      - A 5 x 5 common centroid with one dummy is impossible, and the series LSB's middle node had no DC path.
      - minor
@@ -221,3 +226,77 @@ that covers it. Every entry is now covered by a run in CI.
      - The mirror's schematic comes in as a [spice] include of that configuration, and only the
        integrator is its cell.
      - row pm_reset_drawn.
+   * - U1
+     - The test software took a count above 32768 without the timeout flag as a current (40000 gave
+       0.495 pA), although no such count can leave the macro.
+     - medium
+     - A count above the longest timeout is a garbled record and fails with the software's own error.
+     - tcltest above-timeout-*, above-timeout-record-* and above-timeout-flagged-*.
+   * - U2
+     - A count with a leading zero read as decimal or failed by its digits, because Tcl reads 0180 as
+       bad octal.
+     - medium
+     - Every string of decimal digits is read as decimal, in counts, trim codes and currents alike.
+     - tcltest leading-*, leading-zero-record, leading-zero-timeout, zero-count, trim-leading-zero and
+       current-leading-zero*.
+   * - U3
+     - With no timed-out condition dark_current returned error_bound -0.0.
+     - minor
+     - The bound is a plain 0.
+     - tcltest interval-plain-zero and interval-plain-zero-records.
+   * - U4
+     - This table said that every entry was covered by a run in CI while R4, R5, R6 and R10 still read
+       "open".
+     - minor
+     - Each "Covered by" cell names what runs now, and the opening says which entries no CI run covers.
+     - this table.
+   * - U5
+     - The datasheet said that the test software drops the first DONE after a pin change, which doubled
+       a measurement to 198 ms, while the logic bench shows that DONE belongs to the new pins.
+     - minor
+     - The datasheet gives the procedure that the logic supports: set the next pins on DONE and take the
+       next DONE, checking COND and REFERENCE, about 99 ms a detector and step at tt.
+     - logic bench (row logic_bench), which changes every pin in every phase.
+   * - U6
+     - The cells' schematics were typed out by a schematic writer and did not say they were generated.
+     - medium
+     - Each leaf cell is one xschem schematic, saved from xschem, with notes beside the devices giving
+       the reasons for their sizes; the writer and its scripts left cells/ and the Makefile. The netlists
+       written from the saved schematics were compared with those from before and are identical.
+     - `make netlist` in CI writes every cell's netlist from its schematic for every bench.
+   * - W2
+     - The CPU plan left out the reference read's 200 us in every whole run.
+     - serious
+     - Only the whole bench reads the reference; agree, trim, cancel and lowlight read none.
+     - CI time in the README: @@CI@@.
+   * - W3
+     - The sink hangs on a bias mirror with its own 5% budget, and its junctions on BUS were in no budget.
+     - medium
+     - The 3% is split as mirror branch 1%, divider 1.5% and sink junctions 0.5% at 70 C. The mirror
+       branch and every divider ratio are counts of equal units. The three output stacks put 0.7% of junction
+       current on the sink node at ff, over the plan's 0.5%, and the row, which includes it, holds.
+     - reference bench, row ref_current at tt, ss and ff, worst of 20 samples: @@REF@@.
+   * - W4
+     - A row holding the steered-away sink's current into BUS within 0.05 pA cannot pass, because the
+       steering switch's BUS-side junction alone leaks about 71 fA at 70 C.
+     - medium
+     - The row judges the channel only, as the BUS current with the sink on VCLAMP less that with the sink
+       node at the BUS level. The junction is in the leakage bench's floor.
+     - row ref_off_leakage at ff: @@OFF@@; fault sink_switch_gates_shared; row leakage_floor.
+   * - W5
+     - Condition 1 at the 64-cycle code always times out, so the referenced read keeps n L_c, about 1.1%
+       of I_ref at ff, and a 64-cycle bound says nothing about I1.
+     - medium
+     - The budget carries it at ff. The test software refuses a condition 1 timed out below 32768 cycles,
+       and at 32768 cycles enters it as zero with its bound widening the interval.
+     - row read_250mV_typical_code at ff through the reference read; tcltest
+       referenced-condition1-short-*, referenced-condition1-longest and -longest-bound.
+   * - E1
+     - The sink takes about 2.2 ms to settle within 1% after power-up, and the first whole run read its
+       reference from a sink whose drain had sat at 0 V, 51% off.
+     - serious
+     - The sink runs into VCLAMP whenever it is not on BUS, from reset. The datasheet asks for 3 ms after
+       power-up and 0.6 ms after a step change before a reference read. The whole bench starts VCLAMP
+       at the step's level, as earlier reads at the step leave it, in place of the operating point's
+       undriven VCLAMP.
+     - whole bench at every corner; sink_settle deck outside CI (design notes).

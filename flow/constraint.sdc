@@ -13,7 +13,7 @@ set_timing_derate -late 1.05
 # PORT GROUPS
 set tester_inputs  [get_ports {ROW[*] COL[*] ROW_DIS COL_DIS STEP[*] TRIM[*] TIMEOUT[*] REF}]
 set switch_outputs [get_ports {ROW_SEL[*] COL_SEL[*] CLAMP_SEL[*] STEP_SEL[*] TRIM_Q[*] REF_BUS_SEL
-                               REF_CLAMP_SEL RST_INT}]
+                               RST_INT}]
 set tester_outputs [get_ports {COUNT[*] COND[*] TIMED_OUT REFERENCE DONE}]
 
 # DRIVERS AND LOADS

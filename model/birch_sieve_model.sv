@@ -33,7 +33,6 @@ module birch_sieve_model (
   real         out;                 // V
 
   // LOGIC
-  // The sink on VCLAMP draws nothing from BUS, so REF_CLAMP_SEL goes unused.
   birch_sieve_logic logic_core (
       .CLK           (CLK),
       .RST_N         (RST_N),
@@ -52,7 +51,6 @@ module birch_sieve_model (
       .STEP_SEL      (step_sel),
       .TRIM_Q        (trim_q),
       .REF_BUS_SEL   (ref_bus_sel),
-      .REF_CLAMP_SEL (),
       .RST_INT       (rst_int),
       .COUNT         (COUNT),
       .COND          (COND),

@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] core.tcl]
 
 # Logic-side nets end in _L and carry the logic's levels into the drivers.
 set logic_inputs [concat [names ROWSEL_L $size] [names COLSEL_L $size] [names CLAMPSEL_L $size] \
-                      [names STEPSEL_L 8] [names TRIM_L 4] SINKBUS_L SINKCLAMP_L RST_L]
+                      [names STEPSEL_L 8] [names TRIM_L 4] SINKBUS_L RST_L]
 set ports [concat VDD VSS VREF IREF VTH CLK DETCOM [names PIX [expr {$size * $size}]] \
                $logic_inputs CMP CLK_L]
 
@@ -26,7 +26,9 @@ foreach {from to count} [list ROWSEL_L ROW $size COLSEL_L COLSEL $size CLAMPSEL_
     }
 }
 append text "xdrive_sinkbus SINKBUS_L VSS VSS VDD VDD SINKBUS sky130_fd_sc_hd__buf_2\n"
-append text "xdrive_sinkclamp SINKCLAMP_L VSS VSS VDD VDD SINKCLAMP sky130_fd_sc_hd__buf_2\n"
+append text "* The clamp-side sink switch takes the inverse of the BUS-side one, so the sink is on VCLAMP\n"
+append text "* whenever it is not on BUS, from power-up on and before the logic leaves reset.\n"
+append text "xdrive_sinkclamp SINKBUS_L VSS VSS VDD VDD SINKCLAMP sky130_fd_sc_hd__clkinv_2\n"
 append text "xdrive_rst RST_L VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2\n"
 append text "* The comparator evaluates on the falling clock edge, so its decision has settled for half a\n"
 append text "* cycle when the logic samples CMP on the rising edge.\n"

@@ -16,16 +16,15 @@ module birch_sieve_cosim (
     // 6-9    COL[3:0]         48-55   STEP_SEL[7:0]
     // 10     ROW_DIS          56-59   TRIM_Q[3:0]
     // 11     COL_DIS          60      REF_BUS_SEL
-    // 12-14  STEP[2:0]        61      REF_CLAMP_SEL
-    // 15-18  TRIM[3:0]        62      RST_INT
-    // 19-20  TIMEOUT[1:0]     63-78   COUNT[15:0]
-    // 21     REF              79-80   COND[1:0]
-    // 22     CMP              81      TIMED_OUT
-    //                         82      REFERENCE
-    //                         83      DONE
+    // 12-14  STEP[2:0]        61      RST_INT
+    // 15-18  TRIM[3:0]        62-77   COUNT[15:0]
+    // 19-20  TIMEOUT[1:0]     78-79   COND[1:0]
+    // 21     REF              80      TIMED_OUT
+    // 22     CMP              81      REFERENCE
+    //                         82      DONE
     input  wire [22:0] din,
     output wire [31:0] selects,
-    output wire [30:0] controls,
+    output wire [29:0] controls,
     output wire [20:0] results
 );
 
@@ -43,11 +42,10 @@ module birch_sieve_cosim (
       .CMP           (din[0]),
       .ROW_SEL       (selects[31:16]),
       .COL_SEL       (selects[15:0]),
-      .CLAMP_SEL     (controls[30:15]),
-      .STEP_SEL      (controls[14:7]),
-      .TRIM_Q        (controls[6:3]),
-      .REF_BUS_SEL   (controls[2]),
-      .REF_CLAMP_SEL (controls[1]),
+      .CLAMP_SEL     (controls[29:14]),
+      .STEP_SEL      (controls[13:6]),
+      .TRIM_Q        (controls[5:2]),
+      .REF_BUS_SEL   (controls[1]),
       .RST_INT       (controls[0]),
       .COUNT         (results[20:5]),
       .COND          (results[4:3]),

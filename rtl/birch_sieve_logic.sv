@@ -19,7 +19,6 @@ module birch_sieve_logic (
     output logic [7:0]  STEP_SEL,
     output logic [3:0]  TRIM_Q,
     output logic        REF_BUS_SEL,
-    output logic        REF_CLAMP_SEL,
     output logic        RST_INT,
     output logic [15:0] COUNT,
     output logic [1:0]  COND,
@@ -110,8 +109,7 @@ module birch_sieve_logic (
       .col_sel       (COL_SEL),
       .clamp_sel     (CLAMP_SEL),
       .step_sel      (STEP_SEL),
-      .ref_bus_sel   (REF_BUS_SEL),
-      .ref_clamp_sel (REF_CLAMP_SEL)
+      .ref_bus_sel   (REF_BUS_SEL)
   );
 
 endmodule

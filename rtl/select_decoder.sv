@@ -19,8 +19,7 @@ module select_decoder (
     output logic [15:0] col_sel,
     output logic [15:0] clamp_sel,
     output logic [7:0]  step_sel,
-    output logic        ref_bus_sel,   // reference sink onto BUS
-    output logic        ref_clamp_sel  // reference sink onto VCLAMP
+    output logic        ref_bus_sel    // reference sink onto BUS, else onto VCLAMP
 );
 
   logic [15:0] next_col;
@@ -44,20 +43,17 @@ module select_decoder (
       clamp_sel     <= '1;
       step_sel      <= 8'd1;
       ref_bus_sel   <= 1'b0;
-      ref_clamp_sel <= 1'b1;
     end else if (start) begin
       row_sel       <= '0;
       col_sel       <= '0;
       clamp_sel     <= ~col_sel & ~next_col;
       step_sel      <= 8'd1 << step;
       ref_bus_sel   <= 1'b0;
-      ref_clamp_sel <= 1'b1;
     end else if (apply) begin
       row_sel       <= row_decode;
       col_sel       <= col_decode;
       clamp_sel     <= ~col_decode;
       ref_bus_sel   <= reference_q;
-      ref_clamp_sel <= ~reference_q;
     end
 
 endmodule

@@ -220,7 +220,6 @@ module logic_bench;
     logic [3:0]  trim_q;
     logic        rst_int;
     logic        ref_bus_sel;
-    logic        ref_clamp_sel;
     logic        sink_on_bus;
     row_sel       = model.logic_core.ROW_SEL;
     col_sel       = model.logic_core.COL_SEL;
@@ -229,7 +228,6 @@ module logic_bench;
     trim_q        = model.logic_core.TRIM_Q;
     rst_int       = model.logic_core.RST_INT;
     ref_bus_sel   = model.logic_core.REF_BUS_SEL;
-    ref_clamp_sel = model.logic_core.REF_CLAMP_SEL;
 
     // Unknown outputs
     if ($isunknown(result_bus) || $isunknown(done)) begin
@@ -240,8 +238,7 @@ module logic_bench;
     end else
       unknown_results = 1'b0;
     if ($isunknown(row_sel) || $isunknown(col_sel) || $isunknown(clamp_sel) || $isunknown(step_sel) ||
-        $isunknown(trim_q) || $isunknown(rst_int) || $isunknown(ref_bus_sel) ||
-        $isunknown(ref_clamp_sel)) begin
+        $isunknown(trim_q) || $isunknown(rst_int) || $isunknown(ref_bus_sel)) begin
       if (!unknown_controls)
         fail("unknown select, trim, sink or reset output of the logic");
       unknown_controls = 1'b1;
@@ -255,13 +252,12 @@ module logic_bench;
 
     // Reference sink on BUS from the applying edge of a reference read to the next latch
     sink_on_bus = mode == SELECTS_ON && latched.reference;
-    if (ref_bus_sel !== sink_on_bus || ref_clamp_sel !== !sink_on_bus) begin
+    if (ref_bus_sel !== sink_on_bus) begin
       if (mode == WAITING)
-        fail($sformatf("REF_BUS_SEL %b REF_CLAMP_SEL %b before the first measurement", ref_bus_sel,
-                       ref_clamp_sel));
+        fail($sformatf("REF_BUS_SEL %b before the first measurement", ref_bus_sel));
       else
-        fail($sformatf("REF_BUS_SEL %b REF_CLAMP_SEL %b with the selects %s, for %s", ref_bus_sel,
-                       ref_clamp_sel, mode == SELECTS_ON ? "on" : "off", describe(latched)));
+        fail($sformatf("REF_BUS_SEL %b with the selects %s, for %s", ref_bus_sel,
+                       mode == SELECTS_ON ? "on" : "off", describe(latched)));
     end
 
     case (mode)
@@ -313,28 +309,17 @@ module logic_bench;
                      model.logic_core.COL_SEL, model.logic_core.CLAMP_SEL));
   end
 
-  // SINK SWITCHES
-  // The sink must never float or starve, so its two switches are checked 1 ps after either changes.
-  always @(model.logic_core.REF_BUS_SEL, model.logic_core.REF_CLAMP_SEL) begin
-    #0.001;
-    if (checking && model.logic_core.REF_BUS_SEL !== !model.logic_core.REF_CLAMP_SEL)
-      fail($sformatf("sink switches not complementary: REF_BUS_SEL %b REF_CLAMP_SEL %b",
-                     model.logic_core.REF_BUS_SEL, model.logic_core.REF_CLAMP_SEL));
-  end
-
   // RESET STATE
   always @(negedge rst_n) begin
     mode = WAITING;
     #1;
     if (checking && (done !== 1'b0 || reference !== 1'b0 || model.logic_core.ROW_SEL !== 16'd0 ||
                      model.logic_core.COL_SEL !== 16'd0 || model.logic_core.CLAMP_SEL !== 16'hffff ||
-                     model.logic_core.RST_INT !== 1'b1 || model.logic_core.REF_BUS_SEL !== 1'b0 ||
-                     model.logic_core.REF_CLAMP_SEL !== 1'b1))
+                     model.logic_core.RST_INT !== 1'b1 || model.logic_core.REF_BUS_SEL !== 1'b0))
       fail($sformatf({"RST_N low left DONE %b REFERENCE %b ROW_SEL %h COL_SEL %h CLAMP_SEL %h ",
-                      "RST_INT %b REF_BUS_SEL %b REF_CLAMP_SEL %b"}, done, reference,
+                      "RST_INT %b REF_BUS_SEL %b"}, done, reference,
                      model.logic_core.ROW_SEL, model.logic_core.COL_SEL, model.logic_core.CLAMP_SEL,
-                     model.logic_core.RST_INT, model.logic_core.REF_BUS_SEL,
-                     model.logic_core.REF_CLAMP_SEL));
+                     model.logic_core.RST_INT, model.logic_core.REF_BUS_SEL));
   end
 
   // STIMULUS

@@ -20,7 +20,6 @@ module reset_test;
   wire  [7:0]  step_sel;
   wire  [3:0]  trim_q;
   wire         ref_bus_sel;
-  wire         ref_clamp_sel;
   wire         rst_int;
   wire  [15:0] count;
   wire  [1:0]  cond;
@@ -28,9 +27,9 @@ module reset_test;
   wire         reference;
   wire         done;
 
-  wire  [83:0] outputs = {row_sel, col_sel, clamp_sel, step_sel, trim_q, ref_bus_sel, ref_clamp_sel,
+  wire  [82:0] outputs = {row_sel, col_sel, clamp_sel, step_sel, trim_q, ref_bus_sel,
                           rst_int, count, cond, timed_out, reference, done};
-  logic [83:0] unknown = '0;     // output bits seen as X or Z
+  logic [82:0] unknown = '0;     // output bits seen as X or Z
   logic        checking = 1'b0;
   int          seed = 1;
   int          total;
@@ -53,7 +52,6 @@ module reset_test;
       .STEP_SEL      (step_sel),
       .TRIM_Q        (trim_q),
       .REF_BUS_SEL   (ref_bus_sel),
-      .REF_CLAMP_SEL (ref_clamp_sel),
       .RST_INT       (rst_int),
       .COUNT         (count),
       .COND          (cond),

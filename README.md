@@ -7,7 +7,9 @@ the pixel at the commanded bias and integrates its current on a common-centroid 
 2.0 fF per trim code. A clocked comparator stops a counter once the integrator has risen 0.3 V, so
 100 pA takes about 180 cycles of 1 MHz at the trimmed code. Four reads with the row and column selects
 disabled in turn give the switches' off-state leakage, and the test software removes it by
-four-condition cancellation. The integrator (OTA, reset switch and trim array) is drawn in Magic, and
+four-condition cancellation. A reference read counts a sink of IREF/8192 from the bias mirror, so the
+test software can convert every read against the one current a tester knows, whatever the absolute Cf.
+The integrator (OTA, reset switch and trim array) is drawn in Magic, and
 every bench simulates its extraction. A real-number SystemVerilog model around the macro's own RTL, with
 its parameters from block decks at each corner, carries production trim and the hot cancellation
 records.
@@ -20,11 +22,12 @@ VREF 1.0 V ── res_high_po string, 20 x 2 kOhm ──┬── tap 8 ──�
 PIX[r][c] ── row switch ── column c ── column switch ── BUS ──┬── OTA (-) ──┬── OUT ── StrongARM + SR latch ── CMP
                               └── clamp switch ── VCLAMP      │ Cf 50 + 2.0 x TRIM fF │      VTH ┘          │
                                                               └ reset switch and dummy ┘ (drawn integrator)  │
-IREF 1 uA ── cascode mirror ── OTA bias                                                                     │
-                                                                                                            │
-CLK, RST_N, ROW, COL, ROW_DIS, COL_DIS, STEP, TRIM, TIMEOUT ── sequencer and decoders ◄──────────────────────┘
+IREF 1 uA ── cascode mirror ──┬── OTA bias                                                                   │
+                              └── 2 uA ── PMOS and NMOS unit dividers ── IREF/8192 ──┬── BUS (reference read)│
+                                                                                     └── VCLAMP (otherwise)  │
+CLK, RST_N, ROW, COL, ROW_DIS, COL_DIS, REF, STEP, TRIM, TIMEOUT ── sequencer and decoders ◄─────────────────┘
       (SystemVerilog; every output drives its gate line through a kit standard cell)
-                                      └── COUNT[15:0], COND[1:0], TIMED_OUT, DONE
+                                      └── COUNT[15:0], COND[1:0], REFERENCE, TIMED_OUT, DONE
 ```
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md). Design failures met on the way and their fixes are
@@ -90,8 +93,8 @@ under `PDK_ROOT` (default /opt/pdk) and `signoff`, the project's sign-off comman
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
-The whole-circuit read at the typical corner (condition 4 at 100 pA, then condition 1 at the 64-cycle
-timeout), with the netlists, the layout and the logic built first:
+The whole-circuit read at the typical corner (the reference read, condition 4 at 100 pA, then
+condition 1 at the 64-cycle timeout), with the netlists, the layout and the logic built first:
 
     make whole
 
@@ -122,14 +125,14 @@ one script after `make check`, in a virtual environment with numpy, matplotlib a
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaf cells: array_column, bias_dac, integrator (ota, trim_array, reset_switch), comparator, bias_mirror |
+| cells/ | xschem leaf cells: array_column, bias_dac, integrator (ota, trim_array, reset_switch), comparator, bias_mirror, reference_sink |
 | layout/ | the Magic script that draws the integrator (integrator.tcl, with ota.tcl, trim_array.tcl and draw.tcl) |
 | netlist/ | SPICE above the leaves: switch_array and the macro top, typed out by the Tcl script beside each, and the hand-written integrator_bus wrapper |
 | rtl/ | the sequencer and decoders in SystemVerilog, and the d_cosim wrapper |
 | model/ | the real-number SystemVerilog model: array, integrator and comparator around the RTL |
 | flow/ | the OpenROAD flow script of the logic, with its config.mk and SDC |
 | benches/ | ngspice decks, the model's block decks, the model's command benches (Tcl) and their tester in SystemVerilog |
-| software/ | Tcl test software: counts to currents and four-condition cancellation |
+| software/ | Tcl test software: counts to currents, referenced conversion and four-condition cancellation |
 | signoff/ | the sign-off configurations, the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
 | tests/ | tcltest cases, the reset test and the logic bench (tests/rtl), the planted faults (tests/faults), the model's design-value parameters for the logic bench (tests/cases) and cited fixtures |

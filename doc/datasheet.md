@@ -4,7 +4,8 @@ Birch-sieve reads the dark current of one detector of a 16 x 16 infrared array a
 100 pA, with the detector held at a reverse bias of 50 mV to 250 mV in 50 mV steps. It is a SKY130
 macro on a single 1.62 V to 1.98 V supply, for 0 C to 70 C. A read is a count of 1 MHz cycles for the
 integrator to rise 0.3 V, and four reads with the selects disabled in turn let the test software remove
-the leakage of the switch array.
+the leakage of the switch array. A reference read counts a known current, IREF/8192 from an on-chip
+sink, so that the test software can convert every read against it without knowing the absolute Cf.
 
 Figures below are from the CI run of commit 153f746 on a clean clone (`bash .ci/run`, 2026-12-24), with
 the kit's models, unless a figure names another run. In that run the integrator is simulated from its
@@ -15,10 +16,10 @@ and flow.
 ## Operation
 
 A measurement starts whenever the sequencer is idle or a pin changes. At that clock edge every pin is
-latched (address, disables, STEP, TRIM and TIMEOUT). One cycle follows with every select off, then 16
+latched (address, disables, REF, STEP, TRIM and TIMEOUT). One cycle follows with every select off, then 16
 cycles of integrator reset with the new selects applied, and then the count runs from the reset release
 until the comparator reports OUT above VTH or the count reaches the timeout. DONE is a one-cycle strobe
-with COUNT, COND and TIMED_OUT valid. A pin change at any time before DONE restarts the measurement, so
+with COUNT, COND, REFERENCE and TIMED_OUT valid. A pin change at any time before DONE restarts the measurement, so
 a result always belongs to the pins that COND reports.
 
 | Condition | ROW_DIS | COL_DIS | COND | Current into BUS |
@@ -43,6 +44,30 @@ that the timed-out conditions allow (error_low to error_high, each condition lyi
 bound). Below about 60 C conditions 1 and 3 carry only femtoamps and time out at every timeout code, so
 conditions 1 to 3 run at the 32768-cycle timeout.
 
+### Reference read
+
+With REF high a measurement is a reference read. Every row and column select is off and every column
+line clamped, as in condition 1, and the reference sink is switched onto BUS. The sink takes a second
+branch of the bias mirror (2 uA) through a PMOS and an NMOS divider built of equal units to IREF/8192,
+122.07 pA at IREF 1 uA, and runs into VCLAMP whenever it is not on BUS, so it never starves and its
+node never floats. The result carries REFERENCE high and COND 0. Because the reference and every other
+read integrate on the same Cf at the same trim code and step, a current follows from the ratio of counts:
+
+    I = (I_ref + I1) x COUNT_ref / COUNT
+
+I_ref is IREF/8192 at the IREF that the tester applies, COUNT_ref the reference read's count and I1
+condition 1's current at the same code and step, which the reference read carries as well. When condition
+1 times out at 32768 cycles it enters as zero, and its bound, I_ref x COUNT_ref / (32768 - COUNT_ref),
+about 0.5 pA, widens the interval. A condition 1 timed out at a shorter code says nothing about I1, so
+the test software refuses it. One reference read serves every read at its code and step.
+
+The sink carries picoamps into stacks of long devices, so it settles slowly. It comes within 1% of its
+final current 2.1 ms to 2.2 ms after the supply ramps up, and after a change from step 0 to step 5 it
+reads 2.4% to 2.8% high after 20 us, 1.0% to 1.2% after 100 us, 0.6% after 200 us and 0.1% after 600 us
+at tt, ss and ff (`signoff sim signoff/birch_sieve.toml sink_settle --corner CORNER`, the deck
+benches/sink_settle.sp, outside CI). A reference read should therefore follow power-up by 3 ms and a
+step change by 0.6 ms, or be taken after the step's other reads.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -60,8 +85,10 @@ conditions 1 to 3 run at the 32768-cycle timeout.
 | TIMEOUT[1:0] | in, static | logic | 64, 1024, 8192 or 32768 cycles |
 | PIX[255:0] | analog | 0 V to 1 V | detector pads, row-major |
 | DETCOM | analog out | 0.40 V | detector common |
+| REF | in | logic | reference read: the sink on BUS, selects as in condition 1 |
 | COUNT[15:0] | out | logic | cycles from reset release to the comparator decision |
 | COND[1:0] | out | logic | the condition of the result, as latched |
+| REFERENCE | out | logic | the result is a reference read, as latched |
 | TIMED_OUT | out | logic | the count reached the timeout, and COUNT holds the timeout |
 | DONE | out | logic | one-cycle strobe when the outputs are valid |
 
@@ -75,11 +102,15 @@ conditions 1 to 3 run at the 32768-cycle timeout.
 | Count | COUNT | 182 at 100 pA after trim, up to the timeout |
 | Result | 2 | DONE one edge after the decision |
 
-A read at 100 pA therefore takes about 200 us. A four-condition measurement at tt, with conditions 1 to
-3 timed out at 32768 cycles, takes 3 x 32.8 ms plus the condition-4 read, about 99 ms a detector and
-step. The test software drops the first DONE after it changes a pin, which doubles that to about
-198 ms, although the logic bench shows that the first DONE after a change already belongs to the new
-pins. At ff conditions 1 and 3 count (about 15,000 cycles), so a measurement is shorter there.
+A read at 100 pA therefore takes about 200 us. The tester sets the pins of the next read as soon as it
+sees DONE, and takes the next DONE, checking that COND and REFERENCE report what it set. That DONE
+belongs to the new pins: the measurement that follows a DONE needs at least 18 cycles, and the pin
+change restarts it. Only a DONE at the first clock edge after a change can still carry the old pins,
+because the pins pass a one-cycle register, so a tester that changes pins at other times skips a DONE
+that rises within one cycle of the change. Nothing else is dropped, so a four-condition measurement at
+tt, with conditions 1 to 3 timed out at 32768 cycles, takes 3 x 32.8 ms plus the condition-4 read, about
+99 ms a detector and step. At ff conditions 1 and 3 count (about 15,000 cycles), so a measurement is
+shorter there.
 
 ## Characteristics
 
@@ -163,8 +194,9 @@ over the same read is 0.28% and is not included.
 | Logic (sequencer, decoders, pin register) | 7,044 um2 of cells, 17,931 um2 placed and routed | OpenROAD flow on sky130hd |
 | Switch array (256 row, 16 column and 16 clamp paths) | about 4,000 um2 | estimate, not drawn |
 | Bias DAC (string, muxes, three 20 x 20 um MIM decouplers) | about 2,900 um2 | estimate, not drawn |
-| Comparator and bias mirror | about 600 um2 | estimate, not drawn |
-| Total | about 29,000 um2 | estimate, without the bump pads |
+| Comparator | about 400 um2 | estimate, not drawn |
+| Bias mirror and reference sink (171 devices, 5,176 um2 of gate) | about 13,000 um2 | estimate, not drawn |
+| Total | about 41,000 um2 | estimate, without the bump pads |
 
 The estimates count each undrawn device with its contacts and spacing and add half again for wiring.
 The integrator's OTA is on the left of its cell, with its input pair interdigitated over two rows and
@@ -205,7 +237,22 @@ benches/comparator.sp), and the bench writes them as a package into its run fold
 ## Test software
 
 software/birch_sieve.tcl (package birch_sieve) converts counts to currents and forms I_D from the four
-records of a detector. Each record holds the COND, COUNT and TIMED_OUT that the macro returned. It
-rejects a garbled or missing count, a COND other than the one requested, a timed-out condition handed in
-as a current, and any current, bound, coefficient or residual gain that is not a finite number in its
-range, each with its own error.
+records of a detector. Each record holds the COND, COUNT and TIMED_OUT that the macro returned, and for
+a referenced conversion also the trim code, the step and the REFERENCE flag. It rejects a garbled or
+missing count, a count above 32768 (no count above the longest timeout can leave the macro), a COND
+other than the one requested, a timed-out condition handed in as a current, and any current, bound,
+coefficient or residual gain that is not a finite number in its range, each with its own error. Counts,
+codes and currents with leading zeros are read as decimal.
+
+| Procedure | Returns |
+|---|---|
+| `count_to_current count trim ?residual?` | current in pA from the nominal Cf |
+| `read_detector records trim ?residual?` | I_D with its interval from four records, nominal Cf |
+| `referenced_reading record reference condition1 ?-iref A?` | one record's current against a reference read |
+| `read_referenced records reference ?-iref A?` | I_D with its interval from four records and a reference read |
+
+The referenced procedures take IREF as applied (0.5 uA to 2 uA, 1 uA by default). They refuse a
+reference record that is garbled, timed out, not tagged REFERENCE, not tagged condition 1, or taken at
+another trim code or step than the records, a record to convert that is itself a reference read, and a
+condition 1 that timed out below 32768 cycles. A condition 1 timed out at 32768 cycles enters as zero and
+widens the high side of each current's interval by the share of I1's bound.

@@ -244,3 +244,72 @@ current into BUS became NaN in condition 2. OUT never crossed VTH and the read t
 expected result there, so no bench saw it. The lookup now holds currents outside the measured 1 pA to
 200 pA at the nearest end of the table. The figures of every model row are unchanged, since their
 detectors carry 1 pA or more.
+
+## Reference sink ratios off by 13% to 35%
+
+The first divider took its ratios from devices of different W and L, and the copies read 13% to 17% away
+from their ratio, because the kit's models are binned by W and L and a copy at another size falls into
+another bin. Units at nf=2 moved with the corners as well. Every ratio in bias_mirror and reference_sink
+is now a count of equal nf=1 units, in parallel or in series. Series stacks of the kit's devices still
+do not divide exactly: two nfet units in series carry 10% to 13% more than half a unit, four carry 15%
+to 21% more than a quarter, and four pfet units at L 2 um carry 28% to 35% more. The diode counts were
+set from the simulated stacks, which left the nominal within 1% at tt, ss and ff.
+
+## A single long sink device followed its drain
+
+One nfet at L 20 um as the sink's output moved its current by about 10% per volt of drain, so the
+reference current changed between the BUS levels of steps 1 and 5. The output is a stack of eight units,
+which gives 0.33% between the two levels.
+
+## The reference deck's first figures were from the wrong sample
+
+The deck first set its levels with `let` statements ahead of the first analysis, and ngspice ignores
+vectors made before any plot exists. The deck also fed IBIAS from VDD through the mirror, so supply_ua
+counted the OTA's bias. The levels and the steering are now set by altering sources between operating
+points, so every analysis sees the same mismatch sample, and IBIAS has its own source.
+
+## The reference read started from a collapsed sink
+
+The first whole-circuit run at tt counted 80 cycles for the reference, a read error of 51%, because the
+sink put 246 pA into BUS in place of 122 pA. Two causes were found in turn. First, the logic drove both
+steering switches low at time zero, so the sink had nowhere to run. The logic's separate clamp select
+for the sink is gone: the macro drives the VCLAMP steering switch from the inverse of the BUS steering
+select with a kit inverter, so the sink runs into VCLAMP whenever it is not on BUS. The count stayed at
+82 all the same. At the bench's operating point the co-simulated logic has not yet selected a step tap,
+so VCLAMP sits near 0 V and the sink's output stack with it. Once a tap drives VCLAMP, the charge that
+sets up the stack's inner nodes flows in from the drain. The sink_settle deck shows it
+(`signoff sim signoff/birch_sieve.toml sink_settle --corner tt`): with the first-cut sink, from a drain at
+0 V the current read 235% high after 20 us, 16% after 200 us and 0.2% after 600 us. The sink of the
+mismatch repair below has three output stacks and a longer PMOS stack, and is slower: 404% after 20 us,
+9.5% after 600 us and within 1% after 1.1 ms, and 2.2 ms from power-up. A tester waits that long after
+power-up, and the datasheet gives the sink's settling after power-up and after a step change.
+
+The bench's operating point is not a state the macro keeps, since the logic selects a tap within a cycle
+of reset. The whole bench first rested its clock for 1.6 ms in the reference read's reset, which gave
+read errors of 0.30% at ss and 1.18% at ff, but the runs grew to 2.2 ms of simulated time and met time
+reversals in the co-simulation at tt, which fail the rows. The bench now starts VCLAMP at the step's
+level with an initial condition, as the tester's earlier reads at the step leave it. The reset then
+selects step 0 for about 5 us, and the sink_settle deck puts that dip at +0.17% to +0.22% after 20 us and
++0.04% after 100 us at tt, ss and ff.
+
+## The reference sink missed ref_current at ss
+
+The first sink gave a worst sample of -3.35% at ss against 3%, with a sigma of about 1.6%. The mirror
+branch, the PMOS stage (an output stack of 128 um2) and the NMOS stage each added 0.5% to 1.2%. The
+mirror now has eight reference units, eight for IBIAS (still 1 uA) and sixteen for the sink's 2 uA. The
+PMOS stage is 22 diode units with one output stack of 16 in series, more output area for less total
+area, and the NMOS stage is 31 diode units with three output stacks of eight in parallel. Sigma is about
+1.0% at every corner (`signoff sim signoff/birch_sieve.toml reference --corner CORNER --samples 300`),
+and the worst of the row's 20 samples is within 2.3%. The gate area
+of mirror and sink went from about 2,700 um2 to 5,200 um2.
+
+Three things came with it. One diode unit moves the current by 3% to 5%, so the nominal is centred by a
+diode-connected stack of 12 units beside the NMOS diode, which adds about a tenth of a unit. The corners
+moved the nominal by about 0.9% with one NMOS output stack, because the PMOS stack's excess over its
+ratio is lower at tt than at ss and ff; three NMOS stacks at a third of the current each move the
+other way, and the spread over corners and bus levels fell to about 0.4%. The three stacks put three
+drains on the sink node, whose junctions with the two switches' take 0.86 pA at ff and 70 C (an
+operating point of the reference deck at ff printing each device's junction current), 0.7% of the
+reference current against the 0.5% that the plan gave the sink's junctions. The ref_current row includes that current,
+and the nominal at ff is -0.23% with it, but at 70 C and 1.62 V the nominal reads -0.79% (`signoff sim signoff/birch_sieve.toml
+reference --corner ff --at vdd=1.62 --samples 0`), a crossing that no row judges.
