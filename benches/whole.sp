@@ -2,8 +2,9 @@ Birch-sieve whole circuit: reference read, condition 4 at 100 pA and 250 mV, the
 * Pixel 89 (row 5, column 9) carries 100 pA. REF is high from the start, so the first measurement is a
 * reference read; at t_reference REF falls, which restarts the running measurement as condition 4. At
 * change_at the tester disables both selects and lowers the timeout, which restarts it again; only the
-* DONE after each change is judged. t_reference leaves room for a reference count of 205, above the 194
-* of the typical code at ss, and change_at for a condition-4 count of 260, above its 235 at ss.
+* DONE after each change is judged. The reference read and condition 4 each get a window about 5% over
+* their counts at the typical code (reference 163, 192 and 136, condition 4 200, 235 and 163 at tt, ss
+* and ff); a read that overruns its window fails its rows.
 * With reference=0 (the model's whole-circuit reads) condition 4 is read from the start, as before.
 
 .include $ROOT/benches/detectors.spice
@@ -16,16 +17,18 @@ Birch-sieve whole circuit: reference read, condition 4 at 100 pA and 250 mV, the
 .param selected_pixel=89 detector_current=100p neighbour_current=100p
 .param t_change=290u t_stop=380u edge=5n conditions=2
 .param reference=1
-.param t_reference=235u
 .param step=5 trim=8
+* windows by corner, told apart by the supply: 1.62 V at ss, 1.98 V at ff
+.param t_reference={vdd < 1.7 ? 230u : (vdd > 1.9 ? 170u : 200u)}
 .param t_condition4={reference * t_reference}
-.param change_at={t_condition4 + t_change}
+.param t_read4={reference == 1 ? (vdd < 1.7 ? 270u : (vdd > 1.9 ? 195u : 235u)) : t_change}
+.param change_at={t_condition4 + t_read4}
 .csparam half = {vdd / 2}
 .csparam reference_read = {reference}
 .csparam reference_time = {t_reference}
 .csparam condition4_time = {t_condition4}
 .csparam change_time = {change_at}
-.csparam stop_time = {t_condition4 + t_stop}
+.csparam stop_time = {change_at + t_stop - t_change}
 .csparam both_conditions = {conditions}
 .csparam commanded = {0.40 + 0.05 * step}
 .csparam detector_current = {detector_current}
