@@ -1,25 +1,30 @@
 #!/usr/bin/env tclsh
 # Four-condition cancellation on the model at the fast corner: production trim on the four-condition
 # I_D, then detectors of 5 pA to 100 pA at every step with 100 pA neighbours, and the same sweep at
-# trim codes 0 and 15, each corrected by its own gain.
+# trim codes 0 and 15, each corrected by its own gain. The trimmed sweep is read again as an array sweep,
+# with conditions 1 and 3 shared by every detector of a step.
 
 source [file join [file dirname [info script]] model_bench.tcl]
 model::prepare
 
 set currents {5e-12 10e-12 20e-12 50e-12 100e-12}
 
-# I_D in pA for each point {current step code residual}
-proc dark_currents {points} {
+# The four records of each point {current step code residual}
+proc point_records {points} {
     set reads {}
     foreach point $points {
         lassign $point current step code
         lappend reads {*}[model::four_reads $model::selected_pixel $current $step $code]
     }
     set records [model::reads $reads]
+    return [lmap first [lsearch -all $points *] {lrange $records [expr {4 * $first}] [expr {4 * $first + 3}]}]
+}
+
+# I_D in pA for each point, from its four records
+proc dark_currents {points records} {
     set results {}
-    foreach point $points first [lsearch -all $points *] {
+    foreach point $points four $records {
         lassign $point current step code residual
-        set four [lrange $records [expr {4 * $first}] [expr {4 * $first + 3}]]
         lappend results [model::dark_current $four $code $residual]
     }
     return $results
@@ -34,7 +39,7 @@ proc id_counts {codes} {
         lappend points [list 100e-12 5 $code 1.0]
     }
     set result {}
-    foreach code $codes reading [dark_currents $points] {
+    foreach code $codes reading [dark_currents $points [point_records $points]] {
         set id [dict get $reading id]
         if {$id <= 0} {model::fail "I_D of $id pA at code $code"}
         dict set result $code [expr {[birch_sieve::feedback_cap $code] * 0.3 / ($id * 1e-12 * 1e-6)}]
@@ -58,7 +63,8 @@ foreach sweep_code [list $code 0 15] sweep_residual [list $residual 1.0 1.0] {
         }
     }
 }
-set readings [dark_currents $points]
+set records [point_records $points]
+set readings [dark_currents $points $records]
 set size [expr {5 * [llength $currents]}]
 set trimmed [lrange $readings 0 [expr {$size - 1}]]
 set code0 [lrange $readings $size [expr {2 * $size - 1}]]
@@ -102,5 +108,37 @@ foreach point $sweep low $code0 high $code15 {
     set shift [expr {max($shift, $ratio)}]
 }
 
+# ARRAY SWEEP
+# Conditions 1 and 3 once per step at another address, shared by the trimmed points, whose own
+# conditions 2 and 4 are the records already read for them
+set shared_address 170
+set reads {}
+foreach step {1 2 3 4 5} {
+    foreach condition {1 3} {
+        lappend reads [list $shared_address 100e-12 $step $code 3 $condition]
+    }
+}
+set shared {}
+foreach {condition1 condition3} [model::reads $reads] step {1 2 3 4 5} {
+    dict set shared $step [lmap record [list $condition1 $condition3] {dict merge $record [dict create trim $code step $step]}]
+}
+set agreement 0.0
+foreach point $sweep four [lrange $records 0 [expr {$size - 1}]] reading $trimmed {
+    lassign $point current step
+    set own [lmap record [list [lindex $four 1] [lindex $four 3]] {dict merge $record [dict create trim $code step $step]}]
+    set result [dict get [birch_sieve::read_sweep [dict get $shared $step] \
+        [dict create $model::selected_pixel $own] $code $residual] $model::selected_pixel]
+    if {[dict exists $result error]} {
+        model::fail "the sweep refused step $step, [expr {$current * 1e12}] pA: [dict get $result error]"
+    }
+    set difference [expr {abs([dict get $result id] - [dict get $reading id])}]
+    lassign [dict get $shared $step] condition1 condition3
+    set counts [lmap record [list $condition1 [lindex $own 0] $condition3 [lindex $own 1]] {dict get $record count}]
+    puts [format "step %d detector %.1f pA counts %s sweep %.4f pA per detector %.4f pA" $step [expr {$current * 1e12}] \
+        [join $counts /] [dict get $result id] [dict get $reading id]]
+    set agreement [expr {max($agreement, $difference)}]
+}
+
 puts [format "id_error_ratio = %.5f" $worst]
 puts [format "trim_shift_ratio = %.5f" $shift]
+puts [format "sweep_agreement_pa = %.5f" $agreement]

@@ -5,7 +5,7 @@ package provide birch_sieve 1.0
 
 namespace eval birch_sieve {
     namespace export count_to_current timeout_bound condition_reading dark_current read_detector \
-        referenced_reading read_referenced
+        referenced_reading read_referenced read_sweep
     variable swing 0.3          ;# V, threshold above reset
     variable period 1e-6        ;# s, clock
     variable cf_fixed 50e-15    ;# F
@@ -231,6 +231,9 @@ proc birch_sieve::reference_flag {record what} {
 proc birch_sieve::check_record {record what} {
     variable limits
     variable largest_step
+    if {[catch {dict size $record}]} {
+        return -code error -errorcode {BIRCH RECORD} "$what is not a list of keys and values"
+    }
     foreach key {cond count timed_out trim step} {
         if {![dict exists $record $key]} {
             return -code error -errorcode {BIRCH MISSING} "$what has no $key"
@@ -395,4 +398,85 @@ proc birch_sieve::read_referenced {records reference args} {
     }
     return [dict merge $result [dict create error_low $low error_high $high \
         error_bound [expr {max(0.0 - $low, $high)}] i1 [dict get $scale i1] i1_high [dict get $scale i1_high]]]
+}
+
+# ARRAY SWEEP
+
+proc birch_sieve::check_pair {records what} {
+    if {![string is list $records]} {
+        return -code error -errorcode {BIRCH RECORD} "records of $what are not a list"
+    }
+    if {[llength $records] != 2} {
+        return -code error -errorcode {BIRCH MISSING} "need two records, $what, got [llength $records]"
+    }
+}
+
+# Conditions 1 and 3 clamp every column line and carry n L_c whatever the address, so a tester reads
+# them once per step and code. detectors maps each address to its condition-2 and condition-4 records.
+# The result maps each address to read_detector's dict, or to the error and errorcode that refused
+# that detector alone.
+proc birch_sieve::read_sweep {shared detectors trim {residual 1.0}} {
+    variable rows
+    variable columns
+    set code [check_code $trim 15 "trim code" TRIM]
+    set residual [check_residual $residual]
+
+    # shared conditions
+    check_pair $shared "conditions 1 and 3"
+    set common {}
+    set readings {}
+    foreach record $shared cond {1 3} {
+        set record [check_record $record "shared record for condition $cond"]
+        dict set readings $cond [condition_reading $record $cond $code $residual]
+        lappend common $record
+    }
+    check_settings $common
+
+    # addresses
+    if {[catch {dict size $detectors} size]} {
+        return -code error -errorcode {BIRCH ADDRESS} "detectors are not a list of addresses and records"
+    }
+    if {2 * $size != [llength $detectors]} {
+        return -code error -errorcode {BIRCH ADDRESS} "an address is given twice"
+    }
+    set largest [expr {$rows * $columns - 1}]
+    set addresses {}
+    dict for {address records} $detectors {
+        set number [check_code $address $largest "address" ADDRESS]
+        if {[dict exists $addresses $number]} {
+            return -code error -errorcode {BIRCH ADDRESS} "address $number is given twice"
+        }
+        dict set addresses $number $records
+    }
+
+    # An error that is not the software's own is raised again, because it is a fault in this code
+    # and not in the records.
+    set results {}
+    dict for {address records} $addresses {
+        if {[catch {sweep_detector $records $common $readings $code $residual} result options]} {
+            set errorcode [dict get $options -errorcode]
+            if {[lindex $errorcode 0] ne "BIRCH"} {
+                return -options $options $result
+            }
+            set result [dict create error $result errorcode $errorcode]
+        }
+        dict set results $address $result
+    }
+    return $results
+}
+
+# One detector of a sweep, against the shared readings of conditions 1 and 3
+proc birch_sieve::sweep_detector {records common readings code residual} {
+    check_pair $records "conditions 2 and 4"
+    foreach record $records cond {2 4} {
+        set record [check_record $record "record for condition $cond"]
+        dict set readings $cond [condition_reading $record $cond $code $residual]
+        lappend common $record
+    }
+    check_settings $common
+    set taken [dict get [lindex $common 0] trim]
+    if {$taken != $code} {
+        return -code error -errorcode {BIRCH SETTING} "records were taken at trim code $taken, where trim code $code was given"
+    }
+    return [dark_current [lmap cond {1 2 3 4} {dict get $readings $cond}]]
 }

@@ -582,4 +582,145 @@ test read-referenced-timed-out-current {a timed-out condition enters as a bound,
         [dict get $result error_high]
 } -result {{0 1 0 0} 1 0.0}
 
+# ARRAY SWEEP
+
+# At code 8 a count N reads 19800/N pA. I1 is 0.99 pA and I3 is 9.9 pA, and the detectors' I2 and I4
+# are 2.2 and 110 pA, and 4 and 50 pA. Unequal I1, I2 and I3 catch a swap of the shared conditions or
+# a weight on the wrong condition.
+test sweep-known {two detectors against shared conditions 1 and 3} -body {
+    set result [birch_sieve::read_sweep [list [tester 1 20000] [tester 3 2000]] \
+        [dict create 17 [list [tester 2 9000] [tester 4 180]] 200 [list [tester 2 4950] [tester 4 396]]] 8]
+    list [dict keys $result] [near [dict get $result 17 id] 99.5263671875 1e-9] \
+        [near [dict get $result 200 id] 37.8388671875 1e-9] [dict get $result 17 flags] [dict get $result 200 error_bound]
+} -result {{17 200} 1 1 {0 0 0 0} 0.0}
+
+test sweep-timeouts {shared conditions 1 and 3 timed out widen every detector alike} -body {
+    set result [birch_sieve::read_sweep [list [tester 1 32768 1] [tester 3 32768 1]] \
+        [dict create 0 [list [tester 2 9000] [tester 4 182]] 255 [list [tester 2 32768 1] [tester 4 182]]] 8]
+    set bound [expr {66.0e-15 * 0.3 / 32768e-6 * 1e12}]
+    list [dict get $result 0 flags] [dict get $result 255 flags] \
+        [near [dict get $result 0 error_high] [expr {225.0/256 * $bound}] 1e-9] \
+        [near [dict get $result 255 error_low] [expr {-2 * 15.0/16 * $bound}] 1e-9]
+} -result {{1 0 1 0} {1 1 1 0} 1 1}
+
+# The same four records through both procedures, with timeouts, leading zeros and a residual gain
+foreach {name counts flags residual} {
+    hits {20000 9000 9500 182} {0 0 0 0} 1.0
+    timeouts {32768 9000 32768 182} {1 0 1 0} 1.0
+    three-timeouts {32768 32768 32768 183} {1 1 1 0} 1.0
+    residual {20000 9000 2000 180} {0 0 0 0} 1.0113
+    leading-zeros {020000 09000 0180 0182} {0 0 0 0} 0.98
+} {
+    test sweep-as-read-detector-$name "the sweep gives exactly read_detector's answer ($name)" -body {
+        set records [lmap cond {1 2 3 4} count $counts flag $flags {tester $cond $count $flag}]
+        set single [birch_sieve::read_detector $records 8 $residual]
+        set swept [birch_sieve::read_sweep [list [lindex $records 0] [lindex $records 2]] \
+            [dict create 89 [list [lindex $records 1] [lindex $records 3]]] 8 $residual]
+        expr {[dict get $swept 89] eq $single}
+    } -result 1
+}
+
+test sweep-reference-zero {records carrying reference 0 read as ordinary reads} -body {
+    set plain [birch_sieve::read_sweep [list [tester 1 20000] [tester 3 2000]] [dict create 3 [list [tester 2 9000] [tester 4 180]]] 8]
+    set keyed [birch_sieve::read_sweep [list [dict merge [tester 1 20000] {reference 0}] [tester 3 2000]] \
+        [dict create 3 [list [tester 2 9000] [dict merge [tester 4 180] {reference 0}]]] 8]
+    expr {$plain eq $keyed}
+} -result 1
+
+# One detector's records that must be refused, each with its error; detectors 4 and 6 beside it must
+# still read as read_detector reads them.
+set refused [list \
+    garbled-count [list [tester 2 9x00] [tester 4 180]] "count '9x00' is not a whole number" {BIRCH COUNT} \
+    above-count [list [tester 2 9000] [tester 4 40000]] "count 40000 is outside 1 to 32768" {BIRCH COUNT} \
+    garbled-flag [list [tester 2 9000 yes] [tester 4 180]] "timeout flag 'yes' of the record for condition 2 is not 0 or 1" {BIRCH FLAG} \
+    garbled-record [list [tester 2 9000] "cond {4"] "record for condition 4 is not a list of keys and values" {BIRCH RECORD} \
+    garbled-list [list [tester 2 9000] [tester 4 180]]\{ "records of conditions 2 and 4 are not a list" {BIRCH RECORD} \
+    missing-count [list [dict remove [tester 2 9000] count] [tester 4 180]] "record for condition 2 has no count" {BIRCH MISSING} \
+    missing-step [list [tester 2 9000] [dict remove [tester 4 180] step]] "record for condition 4 has no step" {BIRCH MISSING} \
+    missing-record [list [tester 4 180]] "need two records, conditions 2 and 4, got 1" {BIRCH MISSING} \
+    no-records {} "need two records, conditions 2 and 4, got 0" {BIRCH MISSING} \
+    wrong-tag [list [tester 4 9000] [tester 4 180]] "record is tagged condition '4' where condition 2 was requested" {BIRCH COND} \
+    swapped [list [tester 4 180] [tester 2 9000]] "record is tagged condition '4' where condition 2 was requested" {BIRCH COND} \
+    shared-tag [list [tester 3 9000] [tester 4 180]] "record is tagged condition '3' where condition 2 was requested" {BIRCH COND} \
+    reference [list [tester 2 9000] [dict merge [tester 4 180] {reference 1}]] "record for condition 4 is a reference read" {BIRCH REFERENCE} \
+    own-mixed [list [tester 2 9000 0 8 4] [tester 4 180]] "records mix trim codes (8) or steps (4 5)" {BIRCH SETTING}]
+foreach {name records message errorcode} $refused {
+    test sweep-refused-$name "one detector's records ($name) fail that detector alone" -body {
+        set neighbours [list [tester 2 9000] [tester 4 180]]
+        set result [birch_sieve::read_sweep [list [tester 1 20000] [tester 3 2000]] \
+            [dict create 4 $neighbours 5 $records 6 $neighbours] 8]
+        set single [birch_sieve::read_detector [list [tester 1 20000] [tester 2 9000] [tester 3 2000] [tester 4 180]] 8]
+        list [dict keys $result] [dict get $result 5] [expr {[dict get $result 4] eq $single}] \
+            [expr {[dict get $result 6] eq $single}]
+    } -result [list {4 5 6} [dict create error $message errorcode $errorcode] 1 1]
+}
+
+# Shared conditions at another step or code than a detector's records refuse that detector alone.
+test sweep-shared-other-step {shared conditions at step 4 refuse the detectors read at step 5} -body {
+    set result [birch_sieve::read_sweep [list [tester 1 20000 0 8 4] [tester 3 2000 0 8 4]] \
+        [dict create 4 [list [tester 2 9000] [tester 4 180]] 9 [list [tester 2 9000 0 8 4] [tester 4 180 0 8 4]]] 8]
+    list [dict get $result 4] [near [dict get $result 9 id] 99.5263671875 1e-9]
+} -result [list [dict create error "records mix trim codes (8) or steps (4 5)" errorcode {BIRCH SETTING}] 1]
+
+test sweep-shared-other-code {shared conditions at code 7 refuse the detectors read at code 8} -body {
+    set result [birch_sieve::read_sweep [list [tester 1 20000 0 7] [tester 3 2000 0 7]] \
+        [dict create 4 [list [tester 2 9000] [tester 4 180]] 9 [list [tester 2 9000 0 7] [tester 4 180 0 7]]] 8]
+    list [dict get $result 4] [dict get $result 9]
+} -result [list [dict create error "records mix trim codes (7 8) or steps (5)" errorcode {BIRCH SETTING}] \
+    [dict create error "records were taken at trim code 7, where trim code 8 was given" errorcode {BIRCH SETTING}]]
+
+test sweep-other-code {records at code 7 read with code 8 are refused} -body {
+    set result [birch_sieve::read_sweep [list [tester 1 20000 0 7] [tester 3 2000 0 7]] \
+        [dict create 9 [list [tester 2 9000 0 7] [tester 4 180 0 7]]] 7]
+    near [dict get $result 9 id] [expr {99.5263671875 * 64.0 / 66}] 1e-9
+} -result 1
+
+# Shared records that fail the whole call, each with its error
+set refused [list \
+    garbled-count [list [tester 1 2x000] [tester 3 2000]] "count '2x000' is not a whole number" {BIRCH COUNT} \
+    garbled-flag [list [tester 1 20000] [tester 3 2000 yes]] "timeout flag 'yes' of the shared record for condition 3 is not 0 or 1" {BIRCH FLAG} \
+    garbled-step [list [tester 1 20000 0 8 9] [tester 3 2000]] "step '9' is not 0 to 7" {BIRCH STEP} \
+    garbled-record [list "cond 1 count" [tester 3 2000]] "shared record for condition 1 is not a list of keys and values" {BIRCH RECORD} \
+    timeout-not-limit [list [tester 1 30000 1] [tester 3 2000]] "timed-out shared record for condition 1 holds count 30000, which is no timeout" {BIRCH COUNT} \
+    missing-trim [list [tester 1 20000] [dict remove [tester 3 2000] trim]] "shared record for condition 3 has no trim" {BIRCH MISSING} \
+    missing-record [list [tester 1 20000]] "need two records, conditions 1 and 3, got 1" {BIRCH MISSING} \
+    three-records [list [tester 1 20000] [tester 3 2000] [tester 4 180]] "need two records, conditions 1 and 3, got 3" {BIRCH MISSING} \
+    wrong-tag [list [tester 1 20000] [tester 2 2000]] "record is tagged condition '2' where condition 3 was requested" {BIRCH COND} \
+    swapped [list [tester 3 2000] [tester 1 20000]] "record is tagged condition '3' where condition 1 was requested" {BIRCH COND} \
+    reference [list [reference_read 150] [tester 3 2000]] "record for condition 1 is a reference read" {BIRCH REFERENCE} \
+    mixed-step [list [tester 1 20000 0 8 4] [tester 3 2000]] "records mix trim codes (8) or steps (4 5)" {BIRCH SETTING}]
+foreach {name shared message errorcode} $refused {
+    test sweep-shared-$name "a shared record ($name) fails the sweep" -body {
+        list [catch {birch_sieve::read_sweep $shared [dict create 4 [list [tester 2 9000] [tester 4 180]]] 8} result options] \
+            $result [dict get $options -errorcode]
+    } -result [list 1 $message $errorcode]
+}
+
+foreach {name detectors message} {
+    above 256 "address '256' is not 0 to 255"
+    text x "address 'x' is not 0 to 255"
+    twice 5 "an address is given twice"
+    twice-padded 05 "address 5 is given twice"
+    odd {} "detectors are not a list of addresses and records"
+} {
+    test sweep-address-$name "an address ($name) fails the sweep" -body {
+        set records [list [tester 2 9000] [tester 4 180]]
+        set map [dict create 5 $records]
+        if {$name eq "odd"} {
+            lappend map 7
+        } else {
+            set map [concat $map [list $detectors $records]]
+        }
+        birch_sieve::read_sweep [list [tester 1 20000] [tester 3 2000]] $map 8
+    } -returnCodes error -result $message
+}
+
+test sweep-trim-garbled {a trim code outside 0 to 15 fails the sweep} -body {
+    birch_sieve::read_sweep [list [tester 1 20000] [tester 3 2000]] {} 16
+} -returnCodes error -result "trim code '16' is not 0 to 15"
+
+test sweep-exported {the sweep is exported with the other procedures} -body {
+    expr {"read_sweep" in [namespace eval ::birch_sieve {namespace export}]}
+} -result 1
+
 cleanupTests
