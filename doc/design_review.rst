@@ -8,9 +8,10 @@ reviews of the first cut asked for the repairs T1 to T6, and drawing the integra
 The review of the specification's landing asked for the repairs U1 to U6, and the review of the plan
 beyond the specification found cases W1 to W6, of which W2 to W5 belong to the reference read and are
 below; W1 (the test diode) and W6 (the drawn comparator and DAC) will join the table with their parts.
-Building the reference read met case E1. Each entry gives the failing case, its severity, the fix or the
+Building the reference read met case E1, and the first try at the test diode case E2. Each entry gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Every entry is covered by a run in CI except the
-noise estimate of R10 and the sink's settling in E1, whose benches no row judges.
+noise estimate of R10, the sink's settling in E1 and the diode figures of E2, whose benches no row
+judges.
 
 .. list-table::
    :header-rows: 1
@@ -268,21 +269,21 @@ noise estimate of R10 and the sink's settling in E1, whose benches no row judges
      - The CPU plan left out the reference read's 200 us in every whole run.
      - serious
      - Only the whole bench reads the reference; agree, trim, cancel and lowlight read none.
-     - CI time in the README: @@CI@@.
+     - CI time in the README: @@MIN@@ minutes in the CI run of @@COMMIT@@.
    * - W3
      - The sink hangs on a bias mirror with its own 5% budget, and its junctions on BUS were in no budget.
      - medium
      - The 3% is split as mirror branch 1%, divider 1.5% and sink junctions 0.5% at 70 C. The mirror
        branch and every divider ratio are counts of equal units. The three output stacks put 0.7% of junction
        current on the sink node at ff, over the plan's 0.5%, and the row, which includes it, holds.
-     - reference bench, row ref_current at tt, ss and ff, worst of 20 samples: @@REF@@.
+     - reference bench, row ref_current at tt, ss and ff, worst of 20 samples: -2.27% at ss (2.18% at tt, -2.00% at ff).
    * - W4
      - A row holding the steered-away sink's current into BUS within 0.05 pA cannot pass, because the
        steering switch's BUS-side junction alone leaks about 71 fA at 70 C.
      - medium
      - The row judges the channel only, as the BUS current with the sink on VCLAMP less that with the sink
        node at the BUS level. The junction is in the leakage bench's floor.
-     - row ref_off_leakage at ff: @@OFF@@; fault sink_switch_gates_shared; row leakage_floor.
+     - row ref_off_leakage at ff: 1.6e-7 pA; fault sink_switch_gates_shared; row leakage_floor.
    * - W5
      - Condition 1 at the 64-cycle code always times out, so the referenced read keeps n L_c, about 1.1%
        of I_ref at ff, and a 64-cycle bound says nothing about I1.
@@ -300,3 +301,11 @@ noise estimate of R10 and the sink's settling in E1, whose benches no row judges
        at the step's level, as earlier reads at the step leave it, in place of the operating point's
        undriven VCLAMP.
      - whole bench at every corner; sink_settle deck outside CI (design notes).
+   * - E2
+     - The kit's smallest P+/N-well diode (0.45 x 0.45 um) leaks 0.30 pA into its pixel at ff and 70 C
+       against the test diode's 0.1 pA, and its card's sub-ohm series resistance leaves a floating pixel
+       with the diode on it unsolvable in ngspice.
+     - serious
+     - None yet: the test diode and TESTK are not in the macro. The kit's low-Vt variant leaks 55 fA at
+       ff; the series resistance needs a decision at review.
+     - test_diode deck outside CI at tt, ss and ff (design notes).

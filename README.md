@@ -38,52 +38,59 @@ in [doc/design_notes.md](doc/design_notes.md), the review of the plan in
 
 ## Results
 
-Every row of the specification, from the CI run of commit 153f746 on a clean clone (`bash .ci/run` with
-an empty HOME, 2026-12-24, 15.5 minutes on 8 cores): SIGNOFF OPEN for signoff/birch_sieve.toml, with only
-the out-of-reach row open, and SIGNOFF PASS for signoff/integrator.toml. Figures are from that run's
-build/signoff/NAME/spec/table.md. The CI run of dd32ec1, the last code commit, gave the same figures. The
-integrator is simulated from its Magic extraction and every other analog block from its schematic.
-Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff (1.98 V, 70 C, cap low), and each
-figure is the worst corner, named beside it.
+Every row of the specification, from the CI run of commit @@COMMIT@@ on a clean clone (`bash .ci/run` with
+an empty HOME, 2026-12-25, @@MIN@@ minutes on 8 cores): SIGNOFF PASS for signoff/birch_sieve.toml and for
+signoff/integrator.toml, with nothing on the pending list. Figures are from that run's
+build/signoff/NAME/spec/table.md. The integrator is simulated from its Magic extraction and every other
+analog block from its schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff
+(1.98 V, 70 C, cap low), and each figure is the worst corner, named beside it. The untrimmed reads are
+converted against the reference read (I = I_ref x COUNT_ref / COUNT, with the nominal IREF/8192 and I1
+taken as zero); the trimmed read is converted with the nominal Cf and the residual gain of production
+trim.
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
-| Condition-4 current for 100 pA at 50 mV after production trim, error, tt | at most 4% | 0.05% (code 5) | transistors | met |
-| Condition-4 current for 100 pA at 250 mV, typical trim code, tt | at most 12% | 1.06% | transistors | met |
-| Condition-4 current for 100 pA at 250 mV, typical trim code, every corner | at most 12% | 17.9% ff (15.8% ss) | transistors | missed, pending (out of reach) |
+| Condition-4 current for 100 pA at 50 mV after production trim, error, tt (nominal Cf, residual gain) | at most 4% | 0.05% (code 5) | transistors | met |
+| Condition-4 current for 100 pA at 250 mV, typical trim code, tt (referenced) | at most 12% | 0.57% | transistors | met |
+| Condition-4 current for 100 pA at 250 mV, typical trim code, every corner (referenced) | at most 12% | 1.18% ff (0.30% ss) | transistors | met |
 | Condition 1 at the shortest timeout raises the timeout flag | at least 1 | 1 | transistors | met |
-| Every column line from its commanded level at the end of each reset | at most 8 mV | 0.47 mV ss | transistors | met |
-| Supply current while reading 100 pA, tt | at most 60 uA | 6.42 uA | transistors | met |
-| Column node from the ideal tap at 100 pA, worst of 20 mismatch samples | at most 8 mV | 4.52 mV ff | transistors | met |
-| Selected detector bias from the step, worst of 20 mismatch samples | at most 8 mV | 5.86 mV ff | transistors | met |
+| Every column line from its commanded level at the end of each reset | at most 8 mV | 0.48 mV ss | transistors | met |
+| Supply current while reading 100 pA, tt | at most 60 uA | 8.45 uA | transistors | met |
+| Column node from the ideal tap at 100 pA, worst of 20 mismatch samples | at most 8 mV | 5.40 mV ss | transistors | met |
+| Selected detector bias from the step, worst of 20 mismatch samples | at most 8 mV | 5.07 mV ss | transistors | met |
 | Integrator phase margin in reset, trim code 15 | at least 55 deg | 66.9 deg ff | transistors | met |
 | Integrator phase margin while integrating, trim code 15 | at least 55 deg | 82.0 deg ss | transistors | met |
 | Drawn integrator alone, phase margin in reset, code 15, condition 1's bus | at least 55 deg | 67.2 deg ff | extracted cell | met |
-| I_D from 5 pA to 100 pA at ff after trim, share of 1 pA + 5% | at most 1 | 0.16 | model | met |
+| I_D from 5 pA to 100 pA at ff after trim, share of 1 pA + 5% (nominal Cf, trimmed on I_D) | at most 1 | 0.16 | model | met |
 | Change of the gain-corrected I_D between trim codes 0 and 15, share of 1 pA + 5% | at most 1 | 0.090 | model | met |
 | Model against transistors, condition-4 count at 100 pA and 250 mV | at most 3% | 0.5% tt (0% ss, ff) | model and transistors | met |
 | A 1 pA detector read by four-condition cancellation, tt (stretch) | at most 0.5 pA | 0.076 pA | model | met |
 | Self-checking sequencer bench around the model, failed checks | 0 | 0 | RTL and model | met |
 | Reset test in Icarus, outputs unknown after reset | 0 | 0 | RTL | met |
-| Logic after the OpenROAD flow, worst setup slack, slow and fast, 5% derate | at least 0 | 8.48 ns | flow | met |
-| Logic after the OpenROAD flow, worst hold slack, slow and fast, 5% derate | at least 0 | 0.095 ns | flow | met |
+| Logic after the OpenROAD flow, worst setup slack, slow and fast, 5% derate | at least 0 | 8.47 ns | flow | met |
+| Logic after the OpenROAD flow, worst hold slack, slow and fast, 5% derate | at least 0 | 0.085 ns | flow | met |
 | Logic after the OpenROAD flow, router violations | 0 | 0 | flow | met |
 
-The untrimmed read at ss and ff is set by the kit's MIM corners, which move Cf at code 8 by +18% and
--16%, and is out of reach of 12% after three recorded attempts (doc/attempts). The drawn integrator
-passes DRC (the kit's KLayout deck and Magic's full rules) and LVS with no error, and its area is
-3528 um2. The logic places and routes in 17,931 um2 (7,044 um2 of cells).
+Converted with the nominal Cf, the untrimmed read would be 15.8% off at ss and 17.9% at ff, because the
+kit's MIM corners move Cf at code 8 by +18% and -16%; three attempts on that conversion are recorded in
+doc/attempts. The reference read counts on the same Cf, so the ratio of counts leaves it out. The drawn
+integrator passes DRC (the kit's KLayout deck and Magic's full rules) and LVS with no error, and its area
+is 3528 um2. The logic places and routes on an 18,594 um2 die (7,286 um2 of cells).
 
-The project's own rows are met as well: effective Cf 58.3 fF at code 0 at ss and 66.6 fF at code 15 at
-ff around the 61.9 fF trim target, every trim bit within 8.6% of its binary weight, leakage into BUS
-with every switch off 0.021 pA, comparator offset -1.62 mV worst of 20 samples, comparator decision
-17.7 ns at ss, comparator supply 0.32 uA, reset loop DC gain 68.8 dB at ff, effective Cf 66.7 fF at
-code 8 at tt, and a neighbour shorted to DETCOM moves the selected bias by 1.85 mV at most. Four planted
-faults are caught in that run: trim bits 1 and 2 swapped at the wrapper (bit-weight row, 117%), a bit-3
-plate left out of the centroid (LVS), the row switches placed from the low-threshold reset switch
-(model_id_hot, 1.13), and TIMEOUT left out of the pin compare that restarts a measurement (logic bench,
-540 failed checks). The datasheet is [doc/datasheet.md](doc/datasheet.md). What is not met is listed,
-with its reason, in [signoff/pending](signoff/pending), which CI prints.
+The project's own rows are met as well: the reference sink within 2.27% of IREF/8192 at ss, worst of 20
+mismatch samples at every corner, the steered-away sink's channel leakage into BUS 1.6e-7 pA at ff, the
+array sweep's I_D against the per-detector I_D 0.00000 pA at ff, effective Cf 58.3 fF at code 0 at ss
+and 66.6 fF at code 15 at ff around the 61.9 fF trim target, every trim bit within 8.5% of its binary
+weight, leakage into BUS with every switch off 0.022 pA, comparator offset -1.62 mV worst of 20
+samples, comparator decision 17.7 ns at ss, comparator supply 0.32 uA, reset loop DC gain 68.8 dB at
+ff, effective Cf 66.7 fF at code 8 at tt, and a neighbour shorted to DETCOM moves the selected bias by
+1.85 mV at most. Five planted faults are caught in that run: trim bits 1 and 2 swapped at the wrapper
+(bit-weight row, 117%), a bit-3 plate left out of the centroid (LVS), the row switches placed from the
+low-threshold reset switch (model_id_hot, 1.13), TIMEOUT left out of the pin compare that restarts a
+measurement (logic bench, 540 failed checks), and both sink steering switches on one gate line
+(ref_off_leakage, 288,686 pA at ff). The datasheet is [doc/datasheet.md](doc/datasheet.md). The per-cell
+test diode is not in the macro yet: the kit's smallest P+/N-well diode leaks 0.30 pA at ff against its
+0.1 pA budget, and its card leaves floating pixels unsolvable in ngspice (design notes).
 
 ## Setting up and running
 
@@ -108,11 +115,9 @@ tcltest suite under tests/, and then runs `signoff run` on every configuration i
 and its loop bench). The macro's benches include the model's (trim, cancel, agree, lowlight), each of
 which runs its own block decks, writes the model's parameters into its run folder and runs the model in
 Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alone). CI (`.ci/run`) calls
-`make check` after checking the tools. The whole CI run took 15.5 minutes (929 s) on 8 cores on a clean
-clone of commit 153f746 with an empty HOME, most of it in the eight whole-circuit runs (whole and agree
-at three corners, and the two trimmed reads). The last code commit, dd32ec1 (the model holds a dark
-pixel's current to its measured table), passed CI on a clean clone in 21.3 minutes (1279 s) with the
-same figures in every row and the same four faults caught.
+`make check` after checking the tools. The whole CI run took @@MIN@@ minutes (@@SEC@@ s) on 8 cores on a
+clean clone of commit @@COMMIT@@ with an empty HOME, most of it in the whole-circuit runs (whole and agree
+at three corners, and the two trimmed reads); the whole bench alone takes about 21 minutes of CPU at ss.
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each
 block's shortest bench at the crossings of the ranges (outside CI). The datasheet's plots are made by

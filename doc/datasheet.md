@@ -7,7 +7,7 @@ integrator to rise 0.3 V, and four reads with the selects disabled in turn let t
 the leakage of the switch array. A reference read counts a known current, IREF/8192 from an on-chip
 sink, so that the test software can convert every read against it without knowing the absolute Cf.
 
-Figures below are from the CI run of commit 153f746 on a clean clone (`bash .ci/run`, 2026-12-24), with
+Figures below are from the CI run of commit @@COMMIT@@ on a clean clone (`bash .ci/run`, 2026-12-25), with
 the kit's models, unless a figure names another run. In that run the integrator is simulated from its
 Magic extraction and every other analog block from its schematic. Each figure says whether it comes
 from transistors (with the extracted integrator), from the real-number model, or from the logic's RTL
@@ -102,7 +102,9 @@ step change by 0.6 ms, or be taken after the step's other reads.
 | Count | COUNT | 182 at 100 pA after trim, up to the timeout |
 | Result | 2 | DONE one edge after the decision |
 
-A read at 100 pA therefore takes about 200 us. The tester sets the pins of the next read as soon as it
+A read at 100 pA therefore takes about 200 us, and a reference read at the typical code 0.19 ms at tt
+and 0.22 ms at ss (DONE 24 cycles after the count of 163 or 192). It is needed once for each trim code
+and step. The tester sets the pins of the next read as soon as it
 sees DONE, and takes the next DONE, checking that COND and REFERENCE report what it set. That DONE
 belongs to the new pins: the measurement that follows a DONE needs at least 18 cycles, and the pin
 change restarts it. Only a DONE at the first clock edge after a change can still carry the old pins,
@@ -121,7 +123,11 @@ OpenROAD flow).
 | Parameter | Condition | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
 | Count for 100 pA | 250 mV, TRIM 8 | 200 | 235 | 163 | cycles | T |
-| Read error at 100 pA | 250 mV, TRIM 8, against the current delivered to BUS | 1.06 | 15.8 | 17.9 | % | T |
+| Reference read count | REF, 250 mV, TRIM 8 | 163 | 192 | 136 | cycles | T |
+| Read error at 100 pA, referenced | 250 mV, TRIM 8, nominal I_ref, I1 as zero, against the current delivered to BUS | 0.57 | 0.30 | 1.18 | % | T |
+| Read error at 100 pA, nominal Cf | as above, converted with the nominal Cf | 1.06 | 15.8 | 17.9 | % | T |
+| Reference sink from IREF/8192 | BUS at 0.45 V and 0.65 V, worst of 20 mismatch samples | 2.18 | -2.27 | -2.00 | % | T, block deck |
+| Steered-away sink into BUS, channel | sink on VCLAMP, 5 mV either side of BUS | | | 1.6e-7 | pA | T, block deck |
 | Production trim code | model search at 100 pA, 250 mV | 5 | | | | M |
 | Residual gain | applied 100 pA over the whole-circuit read at the code | 1.011 | | | | T |
 | Read error after trim | 100 pA at 50 mV, residual gain applied | 0.05 | | | % | T |
@@ -130,8 +136,8 @@ OpenROAD flow).
 | I_D at 5 pA | 250 mV, as above | | | 5.20 | pA | M |
 | I_D change between TRIM 0 and 15 | gain-corrected, share of 1 pA + 5% | | | 0.090 | | M |
 | 1 pA detector read | four conditions, 250 mV, trimmed | 1.076 | | | pA | M |
-| Column node from the ideal tap | 100 pA, worst of 20 mismatch samples | 4.49 | 4.46 | 4.52 | mV | T |
-| Detector bias from the step | 100 pA, worst of 20 mismatch samples | 5.83 | 5.81 | 5.86 | mV | T |
+| Column node from the ideal tap | 100 pA, worst of 20 mismatch samples | 5.35 | 5.40 | 5.34 | mV | T |
+| Detector bias from the step | 100 pA, worst of 20 mismatch samples | 5.00 | 5.07 | 4.95 | mV | T |
 | Detector bias, neighbour shorted to DETCOM | | 1.72 | 1.28 | 1.85 | mV | T |
 | Column lines from their level | end of each reset, worst line | 0.33 | 0.47 | 0.32 | mV | T |
 | Leakage into BUS, every switch off | | 0.021 | | | pA | T |
@@ -143,24 +149,29 @@ OpenROAD flow).
 | Effective Cf | TRIM 0 | 50.6 | 58.3 | 43.3 | fF | T |
 | Effective Cf | TRIM 8 | 66.7 | 78.4 | 55.8 | fF | T |
 | Effective Cf | TRIM 15 | 80.5 | 95.9 | 66.6 | fF | T |
-| Worst trim bit from its binary weight | | 7.9 | 7.7 | 8.6 | % | T |
+| Worst trim bit from its binary weight | | 7.9 | 7.7 | 8.5 | % | T |
 | Reset pedestal charge | step 5, TRIM 8 | -0.060 | -0.011 | -0.082 | fC | T, block deck |
 | Integrator's own leakage from BUS | | 0.016 | 0.013 | 1.01 | pA | T, block deck |
 | Comparator offset | worst of 20 mismatch samples | -1.62 | | | mV | T |
 | Comparator decision | 1 mV overdrive | 12.9 | 17.7 | 10.1 | ns | T |
-| Supply current | reading 100 pA, VREF and IREF apart | 6.42 | 6.31 | 6.66 | uA | T |
-| Logic timing, setup | worst of slow and fast Liberty, 5% derate | 8.48 | | | ns | L |
-| Logic timing, hold | worst of slow and fast Liberty, 5% derate | 0.095 | | | ns | L |
+| Supply current | reading 100 pA, VREF and IREF apart | 8.45 | 8.34 | 8.69 | uA | T |
+| Reference sink from IREF/8192, nominal | worse of the two BUS levels, no mismatch | 0.16 | -0.25 | -0.23 | % | T, block deck, `--samples 0` |
+| Supply current of mirror and sink | IBIAS apart, no mismatch | 2.02 | 2.01 | 2.03 | uA | T, block deck, `--samples 0` |
+| Logic timing, setup | worst of slow and fast Liberty, 5% derate | 8.47 | | | ns | L |
+| Logic timing, hold | worst of slow and fast Liberty, 5% derate | 0.085 | | | ns | L |
 | Router violations | | 0 | | | | L |
 
-The block-deck figures are the parameters that the model's benches measure at each corner (trim, agree
+The rows marked `--samples 0` are from `signoff sim signoff/birch_sieve.toml reference --corner CORNER
+--samples 0` on the same commit, since the sign-off run prints the reference deck's mismatch samples
+only. The block-deck figures are the parameters that the model's benches measure at each corner (trim, agree
 and lowlight at their corners, cancel at ff), printed in their logs. The effective Cf that the model
 uses is the DC current into BUS over the slope of OUT, so its finite-gain share is in it.
 
-The read error at the typical code is large at ss and ff because the kit's MIM capacitance moves by
-about +18% and -16% at its corners, which only trim removes. The specification's 12% at every corner is
-not met. Three attempts are recorded in doc/attempts, and the row stands on the pending list as out of
-reach. After trim the model reads within 1.4% from 5 pA to 100 pA at tt and ss. At ff the four-condition I_D
+Converted with the nominal Cf, the read at the typical code is 15.8% and 17.9% off at ss and ff,
+because the kit's MIM capacitance moves by about +18% and -16% at its corners. Three attempts on the
+nominal conversion are recorded in doc/attempts. Converted against the reference read, which counts on
+the same Cf, the read is within 1.2% at every corner, and the specification's 12% is met. The referenced
+error is mostly the quantization of two counts of 136 to 235, about 0.5% each. After trim the model reads within 1.4% from 5 pA to 100 pA at tt and ss. At ff the four-condition I_D
 is within 0.48 pA of the detector from 5 pA to 100 pA at every step (0.20 pA at 5 pA), a sixth of the
 1 pA + 5% that the specification allows.
 
@@ -191,7 +202,7 @@ over the same read is 0.28% and is not included.
 | Block | Area | Source |
 |---|---|---|
 | Integrator (OTA, reset switch, trim array) | 3,528 um2 | drawn in Magic, 74.9 um x 47.1 um |
-| Logic (sequencer, decoders, pin register) | 7,044 um2 of cells, 17,931 um2 placed and routed | OpenROAD flow on sky130hd |
+| Logic (sequencer, decoders, pin register) | 7,286 um2 of cells on an 18,594 um2 die | OpenROAD flow on sky130hd |
 | Switch array (256 row, 16 column and 16 clamp paths) | about 4,000 um2 | estimate, not drawn |
 | Bias DAC (string, muxes, three 20 x 20 um MIM decouplers) | about 2,900 um2 | estimate, not drawn |
 | Comparator | about 400 um2 | estimate, not drawn |
@@ -250,9 +261,23 @@ codes and currents with leading zeros are read as decimal.
 | `read_detector records trim ?residual?` | I_D with its interval from four records, nominal Cf |
 | `referenced_reading record reference condition1 ?-iref A?` | one record's current against a reference read |
 | `read_referenced records reference ?-iref A?` | I_D with its interval from four records and a reference read |
+| `read_sweep shared detectors trim ?residual?` | I_D of every detector from shared conditions 1 and 3 and each detector's conditions 2 and 4 |
 
 The referenced procedures take IREF as applied (0.5 uA to 2 uA, 1 uA by default). They refuse a
 reference record that is garbled, timed out, not tagged REFERENCE, not tagged condition 1, or taken at
 another trim code or step than the records, a record to convert that is itself a reference read, and a
 condition 1 that timed out below 32768 cycles. A condition 1 timed out at 32768 cycles enters as zero and
 widens the high side of each current's interval by the share of I1's bound.
+
+Conditions 1 and 3 clamp every column line and carry n L_c whatever the address, so a screening tester
+reads them once per step and trim code and conditions 2 and 4 for each detector. read_sweep forms every
+detector's I_D with the shared I1 and I3 and returns, for each address, the result of read_detector or
+the error that refused that detector alone (a garbled, missing or mistagged record, or records taken at
+another step or code than the shared ones); a garbled shared record fails the whole sweep. At tt, with
+conditions 1 to 3 timed out at 32768 cycles and 100 pA detectors counting 182 after trim, conditions 2
+and 4 take 33.0 ms a detector and step, so a 16 x 16 array at five steps takes 1280 x 33.0 ms plus
+10 x 32.8 ms for the shared reads, about 42.6 s against 126 s with four reads per detector (counts from
+`signoff sim signoff/birch_sieve.toml cancel --corner tt`). The cancel bench at ff reads its trimmed
+detectors both ways, with the shared conditions from another address, and the two I_D agree to the
+printed 0.00000 pA (row sweep_agreement). The model's conditions 1 and 3 do not depend on the address
+by its construction, so that row checks the software's path and not the array.

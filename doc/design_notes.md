@@ -313,3 +313,29 @@ operating point of the reference deck at ff printing each device's junction curr
 reference current against the 0.5% that the plan gave the sink's junctions. The ref_current row includes that current,
 and the nominal at ff is -0.23% with it, but at 70 C and 1.62 V the nominal reads -0.79% (`signoff sim signoff/birch_sieve.toml
 reference --corner ff --at vdd=1.62 --samples 0`), a crossing that no row judges.
+
+With the larger mirror the column-node row's worst sample moved from 4.52 mV to 5.40 mV and the
+detector-bias row's from 5.86 mV to 5.07 mV, both against 8 mV. The OTA's bias now comes from a
+different mirror, and each mismatch sample of the column bench draws over more devices, so the samples
+are not the same draws as before; the rows were not looked at device by device.
+
+## The test diode is not placed yet
+
+The per-cell test diode was tried on every pixel as the kit's smallest sky130_fd_pr__diode_pd2nw_05v5
+(0.45 x 0.45 um, area 0.2025 um2, perimeter 1.8 um) with its N-well on a line TESTK at VDD. Two faults
+stopped it, and neither diode nor pin is in the macro.
+
+- The test_diode deck (`signoff sim signoff/birch_sieve.toml test_diode --corner CORNER`) gives a
+  reverse leakage into the pixel of 2.1 fA at tt, 1.0 fA at ss and 300 fA at ff and 70 C, each with
+  gmin's 1 fA in it, against the 0.1 pA that the plan gives the diode. The sidewall term dominates and
+  rises about fifty times from 30 C to 70 C. The kit's low-Vt variant of the same size leaks 55 fA at
+  ff in the same deck, and is the candidate.
+- With the diodes placed, the leakage bench's operating point failed and its transient started from
+  nonsense (a floor of -2,456 pA at tt). The kit's card puts a series resistance of well under an ohm
+  on the anode, and that internal node's conductance against the picoamps of a floating pixel is
+  beyond double precision. A copy of the card with that resistance at zero solves, but a project-side
+  copy of a kit model is not a step to take without review. The same resistance makes a current read
+  through the anode come out as zero, so the deck reads the cathode side.
+
+The forward drop at 1 nA is 0.490 V at tt, 0.590 V at ss and 0.327 V at ff, so the test mode would set
+TESTK near 0.16 V, 0.06 V and 0.32 V below a pixel at the step-5 level.
