@@ -269,7 +269,7 @@ judges.
      - The CPU plan left out the reference read's 200 us in every whole run.
      - serious
      - Only the whole bench reads the reference; agree, trim, cancel and lowlight read none.
-     - CI time in the README: @@MIN@@ minutes in the CI run of @@COMMIT@@.
+     - CI time in the README: 23.0 minutes in the CI run of 1d87b53.
    * - W3
      - The sink hangs on a bias mirror with its own 5% budget, and its junctions on BUS were in no budget.
      - medium

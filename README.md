@@ -38,11 +38,11 @@ in [doc/design_notes.md](doc/design_notes.md), the review of the plan in
 
 ## Results
 
-Every row of the specification, from the CI run of commit @@COMMIT@@ on a clean clone (`bash .ci/run` with
-an empty HOME, 2026-12-25, @@MIN@@ minutes on 8 cores): SIGNOFF PASS for signoff/birch_sieve.toml and for
+Every row of the specification, from the CI run of commit 1d87b53 on a clean clone (`bash .ci/run` with
+an empty HOME, 2026-12-25, 23.0 minutes on 8 cores): SIGNOFF PASS for signoff/birch_sieve.toml and for
 signoff/integrator.toml, with nothing on the pending list. Figures are from that run's
 build/signoff/NAME/spec/table.md. The integrator is simulated from its Magic extraction and every other
-analog block from its schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff
+analog block from its schematic. The commit after it changes only these documents. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff
 (1.98 V, 70 C, cap low), and each figure is the worst corner, named beside it. The untrimmed reads are
 converted against the reference read (I = I_ref x COUNT_ref / COUNT, with the nominal IREF/8192 and I1
 taken as zero); the trimmed read is converted with the nominal Cf and the residual gain of production
@@ -115,8 +115,8 @@ tcltest suite under tests/, and then runs `signoff run` on every configuration i
 and its loop bench). The macro's benches include the model's (trim, cancel, agree, lowlight), each of
 which runs its own block decks, writes the model's parameters into its run folder and runs the model in
 Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alone). CI (`.ci/run`) calls
-`make check` after checking the tools. The whole CI run took @@MIN@@ minutes (@@SEC@@ s) on 8 cores on a
-clean clone of commit @@COMMIT@@ with an empty HOME, most of it in the whole-circuit runs (whole and agree
+`make check` after checking the tools. The whole CI run took 23.0 minutes (1377 s) on 8 cores on a
+clean clone of commit 1d87b53 with an empty HOME, most of it in the whole-circuit runs (whole and agree
 at three corners, and the two trimmed reads); the whole bench alone takes about 21 minutes of CPU at ss.
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each

@@ -7,7 +7,7 @@ integrator to rise 0.3 V, and four reads with the selects disabled in turn let t
 the leakage of the switch array. A reference read counts a known current, IREF/8192 from an on-chip
 sink, so that the test software can convert every read against it without knowing the absolute Cf.
 
-Figures below are from the CI run of commit @@COMMIT@@ on a clean clone (`bash .ci/run`, 2026-12-25), with
+Figures below are from the CI run of commit 1d87b53 on a clean clone (`bash .ci/run`, 2026-12-25), with
 the kit's models, unless a figure names another run. In that run the integrator is simulated from its
 Magic extraction and every other analog block from its schematic. Each figure says whether it comes
 from transistors (with the extracted integrator), from the real-number model, or from the logic's RTL
