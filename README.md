@@ -40,7 +40,8 @@ in [doc/design_notes.md](doc/design_notes.md), the review of the plan in
 
 Every row of the specification, from the CI run of commit 1d87b53 on a clean clone (`bash .ci/run` with
 an empty HOME, 2026-12-25, 23.0 minutes on 8 cores): SIGNOFF PASS for signoff/birch_sieve.toml and for
-signoff/integrator.toml, with nothing on the pending list. Figures are from that run's
+signoff/integrator.toml. The pending list holds only the specification's later work, the per-cell test
+diode and the 32 x 32 array, which the run of 1d87b53 did not list. Figures are from that run's
 build/signoff/NAME/spec/table.md. The integrator is simulated from its Magic extraction and every other
 analog block from its schematic. The commit after it changes only these documents. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff
 (1.98 V, 70 C, cap low), and each figure is the worst corner, named beside it. The untrimmed reads are
