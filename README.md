@@ -119,6 +119,8 @@ Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alo
 `make check` after checking the tools. The whole CI run took 23.0 minutes (1377 s) on 8 cores on a
 clean clone of commit 1d87b53 with an empty HOME, most of it in the whole-circuit runs (whole and agree
 at three corners, and the two trimmed reads); the whole bench alone takes about 21 minutes of CPU at ss.
+Commit ec8a24e, which adds only the pending list's rows and documents, passed CI on a clean clone in
+28.9 minutes (1733 s) with the same verdicts, so the time varies by several minutes between runs.
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each
 block's shortest bench at the crossings of the ranges (outside CI). The datasheet's plots are made by
