@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {PMOS mirror: 22 diode units W 16 L 2 at 91 nA each and a stack of sixteen in the output, which gives NDIODE about 8.4 nA. The stack's 512 um^2 of gate keeps this mirror near 0.6% sigma. In the kit's models the stack carries 39% (ff) to 51% (ss) more than a sixteenth of a unit, and that excess falls with temperature while the NMOS stacks' rises. The diode count sets the density at which the two trends and the bias mirror's cancel, and IDIV sits at 0.65 V at ss.} 0 -300 0 0 0.2 0.2 {}
-T {NMOS mirror: 31 diode units W 2 L 20 and three stacks of eight in the output, 3/248 of the diode current before the stacks' excess of 17% (ss) to 25% (ff), which brings it to 122 pA. L 20 is the longest length in one model bin. Three stacks rather than one give 960 um^2 of output gate, about 0.45% sigma, and turn the NMOS ratio's change over the corners against the PMOS stack's. Each stack holds the output within 0.35% from 0.45 V to 0.65 V. The junctions on the sink node draw 1.8 pA at ff 70 C, which the ff figure includes.} 0 1750 0 0 0.2 0.2 {}
+T {NMOS mirror: 31 diode units W 2 L 20 and three stacks of eight in the output, 3/248 of the diode current before the stacks' excess of 17% (ss) to 25% (ff), which brings it to 122 pA. L 20 is the longest length in one model bin. Three stacks rather than one give 960 um^2 of output gate, about 0.45% sigma, and turn the NMOS ratio's change over the corners against the PMOS stack's. Each stack holds the output within 0.35% from 0.45 V to 0.65 V. The junctions on the sink node and its two switches draw 0.86 pA at ff 70 C, which the ff figure includes.} 0 1750 0 0 0.2 0.2 {}
 T {Steering switches W 0.42 L 0.15. The BUS switch's drain junction is on BUS in every read, so it is the smallest device. When off, its gate is at least 0.45 V below both sides, so 5 mV across it leaks far below a femtoampere at ff 70 C.} 2000 1750 0 0 0.2 0.2 {}
 T {Trim: twelve units in series, diode-connected beside the NMOS diode, add about a tenth of a unit and lower the sink by 0.3%, which centres it over the corners.} 1200 3200 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p0 lab=IDIV}

@@ -339,3 +339,14 @@ stopped it, and neither diode nor pin is in the macro.
 
 The forward drop at 1 nA is 0.490 V at tt, 0.590 V at ss and 0.327 V at ff, so the test mode would set
 TESTK near 0.16 V, 0.06 V and 0.32 V below a pixel at the step-5 level.
+
+## The sweep's agreement row is weak by construction
+
+The cancel bench reads the array sweep beside the per-detector procedure and prints their largest
+difference in I_D (row sweep_agreement, 0.0 pA at ff in the CI run of 1d87b53). In the model, conditions
+1 and 3 both sum the clamped column lines and do not depend on the address. At ff they also carry
+nearly the same current. So the row holds whatever the shared address is, and it would not see I1 and
+I3 swapped inside the sweep. The tcltest cases with unequal I1 and I3 catch that swap. The row checks
+only that the sweep and read_detector take the same path through the software. An address dependence
+of conditions 1 and 3 in the transistors would need a whole-circuit read at two addresses, which no
+bench makes yet.
