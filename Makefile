@@ -58,16 +58,29 @@ whole: all
 flow:
 	tclsh flow/flow.tcl
 
-# Every configuration in signoff/ is run, and the target fails if any of them fails.
-signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# SIGN-OFF
+# One target a configuration, run side by side by `make -j`. The macro's configuration, with the
+# whole-circuit decks, starts first and takes most of the cores; a drawn block's DRC, LVS and
+# extraction run beside it on the rest, so they never wait for it.
+SIGNOFF_FIRST := signoff/birch_sieve.toml
+SIGNOFF_ORDER := $(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST),$(CONFIGS))
+SIGNOFF_TARGETS := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_ORDER))
+signoff_cores = $(if $(filter signoff/birch_sieve.toml,$(1)),6,2)
 
-check: generated test signoff
+.PHONY: $(SIGNOFF_TARGETS)
+signoff: $(SIGNOFF_TARGETS)
+
+$(SIGNOFF_TARGETS): signoff-%: all
+	signoff run -j $(call signoff_cores,signoff/$*.toml) signoff/$*.toml
+
+# The tests first, then every configuration at once; the target fails if any of them fails.
+check: generated test
+	$(MAKE) -k -j $(words $(SIGNOFF_TARGETS)) signoff
 
 # Each block's shortest bench at the crossings of the ranges that the sign-off corners leave out,
 # outside CI. The figures are in build/crossings/CORNER/spec/table.md.
 CROSSINGS := ss_cold_high_supply ss_hot ff_hot_low_supply ff_cold ss_passives_low ff_passives_high
-CROSSING_BENCHES := integrator_ramp stability trim_range comparator column leakage
+CROSSING_BENCHES := integrator_ramp stability trim_range comparator column leakage reference
 crossings: all
 	@for corner in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 \

@@ -496,7 +496,9 @@ proc model::whole_start {runs} {
     return [open |[list sh -c $script] r]
 }
 
-proc model::whole_wait {channel runs} {
+# Each run must print count4, cond4 and array_current_pa, and the figures named in extra. A measure
+# that failed leaves later lines on stale or missing values, so any such line in the log fails the run.
+proc model::whole_wait {channel runs {extra {}}} {
     variable run_dir
     read $channel
     if {[catch {close $channel} message]} {
@@ -507,7 +509,10 @@ proc model::whole_wait {channel runs} {
         set log [file join $run_dir $name.log]
         if {[status $name] ne "0"} {fail "ngspice exited with [status $name] on $name, see $log"}
         set text [slurp $log]
-        foreach key {count4 cond4 array_current_pa} {
+        if {[regexp -line -nocase {^.*(measure|meas).*fail.*$|^error.*$} $text line]} {
+            fail "$name: $line, see $log"
+        }
+        foreach key [concat {count4 cond4 array_current_pa} $extra] {
             if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
                 fail "$name gave no $key, see $log"
             }

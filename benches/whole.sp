@@ -85,6 +85,7 @@ option klu
 option xtrtol=7
 option method=gear
 tran 1u $&stop_time 0 1u
+rusage all
 
 * REFERENCE READ
 * the first DONE after start-up, before REF falls

@@ -109,11 +109,11 @@ def read_log(bench, corner, name="command.log"):
 def model_reads():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
     for corner, colour in zip(("tt", "ss", "ff"), ("C0", "C1", "C2")):
-        text = read_log("agree", corner)
+        text = read_log("whole", corner)
         sweeps = re.findall(r"^sweep code (\d+) gain (\S+) current (\S+) pA count (\d+) read \S+ pA error (\S+)%$",
                             text, re.M)
         if len(sweeps) != 10:
-            raise SystemExit(f"agree {corner}: expected 10 sweep lines, found {len(sweeps)}")
+            raise SystemExit(f"whole {corner}: expected 10 sweep lines, found {len(sweeps)}")
         untrimmed, trimmed = sweeps[:5], sweeps[5:]
         top.loglog([float(line[2]) for line in untrimmed], [int(line[3]) for line in untrimmed], "o-", color=colour,
                    label=f"{corner}, model")

@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
-# The model against the whole circuit at one corner: the condition-4 count at 100 pA, 250 mV and
-# code 8. The whole-circuit run starts first and the block decks and the model run beside it.
+# The whole circuit at one corner (benches/whole.sp: the reference read, condition 4 at 100 pA and
+# 250 mV, then condition 1 at the 64-cycle timeout), with the model beside it. The whole-circuit run
+# starts first, since it is the longest; the block decks and the model run while it goes on, and the
+# model's condition-4 count at the same pixel, current, step and code is held against the circuit's.
 
 source [file join [file dirname [info script]] model_bench.tcl]
 
-# Long enough for the ss count of about 235 after the start-up cycles
-set whole [list whole_code8 [model::whole_deck 8 5 290u]]
+set figures {read_error_pct read_error_nominal_pct timeout_flag column_float_mv supply_ua count_reference
+    reference_valid read_current_pa read_current_nominal_pa count1 cond1}
+set whole [list whole [model::deck whole.sp {}]]
 set channel [model::whole_start $whole]
 
 model::prepare
@@ -37,9 +40,12 @@ foreach read $reads record $records gain $gains {
 puts "model_trim_code = $trim_code"
 puts [format "model_residual_gain = %.5f" $residual]
 
-set result [dict get [model::whole_wait $channel $whole] whole_code8]
+# WHOLE CIRCUIT
+set result [dict get [model::whole_wait $channel $whole $figures] whole]
 set circuit_count [dict get $result count4]
+foreach name [concat {count4 array_current_pa} $figures] {
+    puts "$name = [dict get $result $name]"
+}
 puts "model_count = $model_count"
 puts "circuit_count = $circuit_count"
-puts [format "circuit_array_current_pa = %.4f" [dict get $result array_current_pa]]
 puts [format "count_error_pct = %.4f" [expr {abs($model_count - $circuit_count) * 100.0 / $circuit_count}]]

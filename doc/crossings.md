@@ -7,7 +7,10 @@ corners are in crossings/crossings.toml and the runs are made by `make crossings
 is nominal, with no mismatch sample (`--samples 0`).
 
 The figures below come from `make crossings` on commit 9d58bb9 (each corner's logs in
-build/crossings/CORNER).
+build/crossings/CORNER). The reference sink came later, and its two rows come from its own deck run
+alone at each crossing (`signoff sim crossings/crossings.toml reference --corner CORNER --samples 0`) on
+the commit that added the per-cell test diode; that deck holds the bias mirror and the sink only, which
+the test diode does not touch.
 
 | Crossing | Process | Supply | Temperature | Resistors and MIM |
 |---|---|---|---|---|
@@ -41,8 +44,12 @@ high supply.
 | Comparator supply (uA) | | 0.34 | 0.31 | 0.34 | 0.36 | 0.28 | 0.47 |
 | Array leakage into BUS, all off (pA) | | 0.011 | 1.15 | 1.15 | 0.011 | 0.011 | 1.15 |
 | Integrator's own leakage from BUS (pA) | | 0.014 | 0.98 | 1.04 | 0.014 | 0.014 | 1.04 |
+| Reference sink from IREF/8192, nominal (%) | within 3 | 0.83 | -1.05 | -0.79 | 1.29 | -0.25 | -0.23 |
+| Steered-away sink's channel leakage into BUS (pA) | within 0.05 | 0 | 0 | 1.6e-7 | 0 | 0 | 1.6e-7 |
 
 Every block works at every crossing, and every row that holds at all three sign-off corners holds here.
+The nominal sink stays within -1.05% (ss_hot) and +1.29% (ff_cold) of IREF/8192. The 3% row itself
+judges 20 mismatch samples at the sign-off corners, and was not run with samples at the crossings.
 The closest is the bit-weight row at ss_passives_low (9.5% against 10%), where the transistors are slow
 and the MIM plates small, so the bit-0 series node's fixed wiring weighs most.
 
