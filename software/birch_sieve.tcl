@@ -5,7 +5,7 @@ package provide birch_sieve 1.0
 
 namespace eval birch_sieve {
     namespace export count_to_current timeout_bound condition_reading dark_current read_detector \
-        referenced_reading read_referenced read_sweep
+        referenced_reading read_referenced read_sweep judge_test_reads
     variable swing 0.3          ;# V, threshold above reset
     variable period 1e-6        ;# s, clock
     variable cf_fixed 50e-15    ;# F
@@ -411,13 +411,33 @@ proc birch_sieve::check_pair {records what} {
     }
 }
 
+# A map of addresses to records, with every address in decimal and given once
+proc birch_sieve::check_addresses {map what} {
+    variable rows
+    variable columns
+    if {[catch {dict size $map} size]} {
+        return -code error -errorcode {BIRCH ADDRESS} "$what are not a list of addresses and records"
+    }
+    if {2 * $size != [llength $map]} {
+        return -code error -errorcode {BIRCH ADDRESS} "an address is given twice"
+    }
+    set largest [expr {$rows * $columns - 1}]
+    set addresses {}
+    dict for {address records} $map {
+        set number [check_code $address $largest "address" ADDRESS]
+        if {[dict exists $addresses $number]} {
+            return -code error -errorcode {BIRCH ADDRESS} "address $number is given twice"
+        }
+        dict set addresses $number $records
+    }
+    return $addresses
+}
+
 # Conditions 1 and 3 clamp every column line and carry n L_c whatever the address, so a tester reads
 # them once per step and code. detectors maps each address to its condition-2 and condition-4 records.
 # The result maps each address to read_detector's dict, or to the error and errorcode that refused
 # that detector alone.
 proc birch_sieve::read_sweep {shared detectors trim {residual 1.0}} {
-    variable rows
-    variable columns
     set code [check_code $trim 15 "trim code" TRIM]
     set residual [check_residual $residual]
 
@@ -432,22 +452,7 @@ proc birch_sieve::read_sweep {shared detectors trim {residual 1.0}} {
     }
     check_settings $common
 
-    # addresses
-    if {[catch {dict size $detectors} size]} {
-        return -code error -errorcode {BIRCH ADDRESS} "detectors are not a list of addresses and records"
-    }
-    if {2 * $size != [llength $detectors]} {
-        return -code error -errorcode {BIRCH ADDRESS} "an address is given twice"
-    }
-    set largest [expr {$rows * $columns - 1}]
-    set addresses {}
-    dict for {address records} $detectors {
-        set number [check_code $address $largest "address" ADDRESS]
-        if {[dict exists $addresses $number]} {
-            return -code error -errorcode {BIRCH ADDRESS} "address $number is given twice"
-        }
-        dict set addresses $number $records
-    }
+    set addresses [check_addresses $detectors detectors]
 
     # An error that is not the software's own is raised again, because it is a fault in this code
     # and not in the records.
@@ -479,4 +484,72 @@ proc birch_sieve::sweep_detector {records common readings code residual} {
         return -code error -errorcode {BIRCH SETTING} "records were taken at trim code $taken, where trim code $code was given"
     }
     return [dark_current [lmap cond {1 2 3 4} {dict get $readings $cond}]]
+}
+
+# TEST READS
+
+# A test read is condition 4 at the 64-cycle code with TESTK one forward drop below the bus, and with no
+# detector bonded. No tester knows a die's forward drop, so every address is judged against the median of
+# the counts that did not time out: one pixel at 0.7 to 1.4 of it, two pixels at 0.35 to below 0.7, none
+# when the read timed out, and out_of_range otherwise. reads maps every address to its record.
+proc birch_sieve::judge_test_reads {reads} {
+    variable rows
+    variable columns
+    variable limits
+    set limit [lindex $limits 0]
+    set addresses [check_addresses $reads "test reads"]
+
+    # records
+    set checked {}
+    for {set address 0} {$address < $rows * $columns} {incr address} {
+        if {![dict exists $addresses $address]} {
+            return -code error -errorcode {BIRCH MISSING} "address $address has no test read"
+        }
+        set what "test read of address $address"
+        set record [check_record [dict get $addresses $address] $what]
+        if {[dict get $record reference]} {
+            return -code error -errorcode {BIRCH REFERENCE} "$what is a reference read"
+        }
+        if {[dict get $record cond] != 4} {
+            return -code error -errorcode {BIRCH COND} "$what is tagged condition [dict get $record cond], where test reads are condition 4"
+        }
+        set count [dict get $record count]
+        if {[dict get $record timed_out] ? $count != $limit : $count >= $limit} {
+            return -code error -errorcode {BIRCH COUNT} "$what holds count $count, which the $limit-cycle code of a test read cannot give"
+        }
+        dict set checked $address $record
+    }
+    check_settings [dict values $checked]
+
+    # median of the reads that did not time out
+    set counts [lsort -integer [lmap record [dict values $checked] {
+        if {[dict get $record timed_out]} continue
+        dict get $record count
+    }]]
+    set size [llength $counts]
+    if {$size == 0} {
+        return -code error -errorcode {BIRCH TIMEOUT} "every test read timed out, so no median count can be taken"
+    }
+    set median [expr {([lindex $counts [expr {($size - 1) / 2}]] + [lindex $counts [expr {$size / 2}]]) / 2.0}]
+
+    # Bounds are compared as count x 20 against median x 7, 14 and 28, which are exact in floating point
+    # where 0.7 and 1.4 are not.
+    set verdicts {}
+    dict for {address record} $checked {
+        set count [dict get $record count]
+        if {[dict get $record timed_out]} {
+            dict set verdicts $address [dict create verdict none count $count]
+            continue
+        }
+        set scaled [expr {20 * $count}]
+        if {$scaled >= 14 * $median && $scaled <= 28 * $median} {
+            set verdict one
+        } elseif {$scaled >= 7 * $median && $scaled < 14 * $median} {
+            set verdict two
+        } else {
+            set verdict out_of_range
+        }
+        dict set verdicts $address [dict create verdict $verdict count $count ratio [expr {$count / $median}]]
+    }
+    return [dict create median $median verdicts $verdicts]
 }
