@@ -6,6 +6,10 @@
 
 source [file join [file dirname [info script]] model_bench.tcl]
 
+# The whole-circuit run keeps one core throughout, so the decks and reads beside it take two more and
+# leave the rest to the sign-off's other benches.
+set model::jobs 2
+
 set figures {read_error_pct read_error_nominal_pct timeout_flag column_float_mv supply_ua count_reference
     reference_valid read_current_pa read_current_nominal_pa count1 cond1}
 set whole [list whole [model::deck whole.sp {}]]
