@@ -70,8 +70,10 @@ signoff_cores = $(if $(filter signoff/birch_sieve.toml,$(1)),6,2)
 .PHONY: $(SIGNOFF_TARGETS)
 signoff: $(SIGNOFF_TARGETS)
 
+# The benches that call make (the reset test, the logic bench and the OpenROAD flow) must not inherit
+# this make's -j and -k, because the flow's own Makefile is not safe to run in parallel.
 $(SIGNOFF_TARGETS): signoff-%: all
-	signoff run -j $(call signoff_cores,signoff/$*.toml) signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run -j $(call signoff_cores,signoff/$*.toml) signoff/$*.toml
 
 # The tests first, then every configuration at once; the target fails if any of them fails.
 check: generated test

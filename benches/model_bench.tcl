@@ -498,6 +498,8 @@ proc model::whole_start {runs} {
 
 # Each run must print count4, cond4 and array_current_pa, and the figures named in extra. A measure
 # that failed leaves later lines on stale or missing values, so any such line in the log fails the run.
+# A co-simulation time reversal stops the transient with an error line and ngspice still exits 0
+# (design notes). Every measure past that point then fails, so the reversal itself is only reported.
 proc model::whole_wait {channel runs {extra {}}} {
     variable run_dir
     read $channel
@@ -509,8 +511,12 @@ proc model::whole_wait {channel runs {extra {}}} {
         set log [file join $run_dir $name.log]
         if {[status $name] ne "0"} {fail "ngspice exited with [status $name] on $name, see $log"}
         set text [slurp $log]
-        if {[regexp -line -nocase {^.*(measure|meas).*fail.*$|^error.*$} $text line]} {
-            fail "$name: $line, see $log"
+        foreach line [split $text \n] {
+            if {[regexp -nocase {time reversal} $line]} {
+                puts "$name: the transient stopped early: [string trim $line]"
+            } elseif {[regexp -nocase {^\s*error|meas.*fail} $line]} {
+                fail "$name: [string trim $line], see $log"
+            }
         }
         foreach key [concat {count4 cond4 array_current_pa} $extra] {
             if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {

@@ -8,10 +8,12 @@ reviews of the first cut asked for the repairs T1 to T6, and drawing the integra
 The review of the specification's landing asked for the repairs U1 to U6, and the review of the plan
 beyond the specification found cases W1 to W6, of which W2 to W5 belong to the reference read and are
 below; W1 (the test diode) and W6 (the drawn comparator and DAC) will join the table with their parts.
-Building the reference read met case E1, and the first try at the test diode case E2. Each entry gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Every entry is covered by a run in CI except the
-noise estimate of R10, the sink's settling in E1 and the diode figures of E2, whose benches no row
-judges.
+The review of the plan for the test diode, the CI budget and the 32 x 32 array found cases X1 to X5;
+X5 belongs to the 32 x 32 array and will join with it. Building the reference read met case E1, and the
+two tries at the test diode cases E2 to E4. Each entry gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Every entry is covered by a run in CI except
+the noise estimate of R10, the sink's settling in E1 and the diode figures of E2 and X1, whose benches
+no row judges, and X3, whose configuration is not built.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +308,57 @@ judges.
        against the test diode's 0.1 pA, and its card's sub-ohm series resistance leaves a floating pixel
        with the diode on it unsolvable in ngspice.
      - serious
-     - None yet: the test diode and TESTK are not in the macro. The kit's low-Vt variant leaks 55 fA at
-       ff; the series resistance needs a decision at review.
+     - The low-Vt variant (55 fA at ff) is the planned device. Its series resistance is E3, and the test
+       diode and TESTK are still not in the macro.
      - test_diode deck outside CI at tt, ss and ff (design notes).
+   * - X1
+     - TESTK taken from the plain diode's forward drop leaves the low-Vt diode, with 0.18 of the plain
+       sidewall current, at about 180 pA, and every test read times out at 64 cycles.
+     - serious
+     - The test_diode deck measures the low-Vt diode's drop at 1 nA: 0.550 V at tt, 0.644 V at ss and
+       0.396 V at ff, 55 mV to 69 mV above the plain diode's, so TESTK for step 7 sits at 0.200 V,
+       0.106 V and 0.354 V.
+     - test_diode deck outside CI at tt, ss and ff; the test-read bench that takes TESTK from it waits
+       with the diode (signoff/pending, row test_diode).
+   * - X2
+     - No one TESTK serves every die and temperature, because the drop at 1 nA moves by about 250 mV
+       over the corners while one pixel, two and none stand apart by about 60 mV.
+     - serious
+     - The tester sets TESTK on each die by a short search at one address, and the test software judges
+       every address against the array's median count: one pixel at 0.7 to 1.4, two at 0.35 to 0.7,
+       none when timed out, out of range otherwise.
+     - tcltest judge-* (each verdict at and beside its edges, the median in both orders of unequal
+       counts, and each refused record); the bench rows test_read_count and test_read_ratio wait with
+       the diode.
+   * - X3
+     - The 32 x 32 lock holds whole-circuit rows at tt with no whole-circuit run planned in CI.
+     - serious
+     - A short 32 x 32 whole run in CI, started first, and the full referenced read as a make target.
+     - not built: signoff/pending, row array_32x32.
+   * - X4
+     - The Makefile ran the configurations one after another, so every new configuration waited for the
+       macro's whole-circuit runs.
+     - serious
+     - One make target for each configuration, run side by side by `make -j` after the tests, the
+       macro's first; the agree bench's three whole-circuit runs folded into the whole bench.
+     - CI time and longest bench in the README.
+   * - E3
+     - The kit's combined model library, which the sign-off loads, gives the pd2nw_05v5_lvt card rs =
+       600e-12 Ohm over the area in um2, 3 nOhm at 0.2025 um2. No floating pixel carrying the diode
+       solves: the leakage floor read -2,474.5 pA at tt and the whole-circuit test read stopped at
+       pixel 0. The kit's libs.tech/ngspice card has rs = 600 Ohm over the area, 2.96 kOhm, and the same
+       pixel solves there.
+     - serious
+     - None in the design. The diodes and TESTK stay out of the macro, the failing case is kept as a
+       deck, and a check on the kit's ngspice library stands in. Neither a project copy of the card nor
+       a second model library in the sign-off is made without review.
+     - test_diode_pixel deck (`signoff sim`, outside CI); tests/test_diode_pixel.test in CI;
+       signoff/pending, row test_diode.
+   * - E4
+     - The leakage floor row had only a maximum, so the unsolved pixels' -2,474.5 pA read as met. A test
+       diode with anode and cathode swapped leaves that floor unchanged, because every column is clamped
+       in its deck.
+     - medium
+     - The row now has a minimum of -0.05 pA. The fault for a swapped test diode goes on the column
+       bench, which reads 422 mV off at step 1 with it, once the diode is placed.
+     - row leakage_floor at tt.

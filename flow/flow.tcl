@@ -59,6 +59,11 @@ file mkdir $timing
 # ORFS
 # yosys-abc can hang under a long TMPDIR.
 set ::env(TMPDIR) /tmp
+
+# A -j or -k inherited from an outer make reaches the flow's Makefile, which then races its own stages.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain ::env($name)
+}
 set ::env(PDK_ROOT) $pdk_root
 set ::env(FLOW_HOME) $flow_home
 set flow_log [file join $run flow.log]

@@ -163,8 +163,8 @@ OpenROAD flow).
 
 The rows marked `--samples 0` are from `signoff sim signoff/birch_sieve.toml reference --corner CORNER
 --samples 0` on the same commit, since the sign-off run prints the reference deck's mismatch samples
-only. The block-deck figures are the parameters that the model's benches measure at each corner (trim, agree
-and lowlight at their corners, cancel at ff), printed in their logs. The effective Cf that the model
+only. The block-deck figures are the parameters that the model's benches measure at each corner (trim,
+whole and lowlight at their corners, cancel at ff), printed in their logs. The effective Cf that the model
 uses is the DC current into BUS over the slope of OUT, so its finite-gain share is in it.
 
 Converted with the nominal Cf, the read at the typical code is 15.8% and 17.9% off at ss and ff,
@@ -262,6 +262,7 @@ codes and currents with leading zeros are read as decimal.
 | `referenced_reading record reference condition1 ?-iref A?` | one record's current against a reference read |
 | `read_referenced records reference ?-iref A?` | I_D with its interval from four records and a reference read |
 | `read_sweep shared detectors trim ?residual?` | I_D of every detector from shared conditions 1 and 3 and each detector's conditions 2 and 4 |
+| `judge_test_reads reads` | the median count of a test read of every address, and each address's verdict |
 
 The referenced procedures take IREF as applied (0.5 uA to 2 uA, 1 uA by default). They refuse a
 reference record that is garbled, timed out, not tagged REFERENCE, not tagged condition 1, or taken at
@@ -281,3 +282,59 @@ and 4 take 33.0 ms a detector and step, so a 16 x 16 array at five steps takes 1
 detectors both ways, with the shared conditions from another address, and the two I_D agree to the
 printed 0.00000 pA (row sweep_agreement). The model's conditions 1 and 3 do not depend on the address
 by its construction, so that row checks the software's path and not the array.
+
+judge_test_reads serves the test mode of the per-cell test diode, which is not in the macro yet (see
+below). It takes one condition-4 record for every address, all at one TRIM, STEP and TESTK, and judges
+each against the median count of the reads that did not time out: one pixel at 0.7 to 1.4 of the
+median, two pixels at 0.35 to below 0.7, none for a timed-out read, and out of range otherwise. It
+refuses a missing address, a garbled record, a record tagged with another condition or as a reference
+read, a count that the 64-cycle code cannot give, mixed settings, and an array in which every read
+timed out.
+
+## Test diode
+
+The specification's later work adds a small P+/N-well diode to every pixel, its anode on the pixel and
+its N-well on a pin TESTK, so that a tester can prove the address decoder before bump bonding by
+forward-biasing the selected pixel's diode. The planned device is the kit's
+sky130_fd_pr__diode_pd2nw_05v5_lvt at 0.45 x 0.45 um. It is not in the macro, and TESTK is not a pin,
+because no pixel carrying it can be simulated on the models that the sign-off loads (design notes, "The
+test diode does not solve on the sign-off's models"). The device alone gives the figures below
+(`signoff sim signoff/birch_sieve.toml test_diode --corner CORNER` on commit 1dda840, each with gmin's
+1 fA to 1.3 fA in it).
+
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| Reverse leakage into the pixel, anode at 0.65 V, N-well at VDD | 1.32 | 0.97 | 55.3 | fA |
+| The plain pd2nw_05v5 of the same size, for comparison | 2.07 | 0.98 | 300 | fA |
+| Forward drop at 1 nA | 0.550 | 0.644 | 0.396 | V |
+| TESTK one forward drop below the step-7 bus (0.75 V) | 0.200 | 0.106 | 0.354 | V |
+
+### Test mode
+
+With the diode placed, a test read is an ordinary condition-4 read with no detector bonded. The
+selected pixel's diode, forward biased from BUS, stands in for a detector, so a decoder that selects no
+pixel or two pixels shows up as a timeout or a halved count. The forward drop at 1 nA moves by about
+250 mV between ss at 0 C and ff at 70 C, while one pixel, two pixels and none stand apart by only a
+factor of 5 in current (about 60 mV of TESTK), so no fixed TESTK serves every die. The tester:
+
+- holds TESTK at VDD for every read of bonded detectors, which reverse-biases every test diode by about
+  1.2 V;
+- sets STEP 7 (bus at 0.75 V), TRIM 8, TIMEOUT code 0 (64 cycles), REF low and both disables low;
+- at one address, moves TESTK until the count lies within 20 to 30, about 1 nA of forward current;
+- reads every address at that TESTK and judges the records with judge_test_reads.
+
+TESTK must never go below 0 V, where the N-well would forward-bias into the substrate. At STEP 7 one
+forward drop below the bus leaves at least 100 mV at every corner (table above), while at STEP 5 it
+leaves about 5 mV at ss and 0 C.
+
+| Address | COUNT | TIMED_OUT | Verdict |
+|---|---|---|---|
+| one pixel selected | 0.7 to 1.4 of the median, about 20 to 30 | 0 | one |
+| two pixels selected | 0.35 to below 0.7 of the median | 0 | two |
+| no pixel selected, or an open path | 64 | 1 | none |
+| anything else | | 0 | out of range |
+
+A dead address times out because the bus and column junctions carry about 2.6 pA at 70 C, far under
+the 260 pA that 64 cycles can see. At the 32768-cycle code the same junctions would count about 6,400
+at ff and pass, so test reads use the 64-cycle code only. Conditions 2 and 3 at a test address time out
+as well, because neither connects the selected pixel to BUS.

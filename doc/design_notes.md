@@ -36,6 +36,18 @@ truncation tolerance to 1 whenever XSPICE devices are present, and the sparse so
 `option klu` and `option xtrtol=7` in the deck cut a 40 us trial from 66 s to 26 s. Every logic event
 is still a breakpoint, so the digital timing is unchanged.
 
+The whole-circuit deck now ends its transient with `rusage all`, so every run's log gives its own cost.
+The run of the whole bench at tt made by `signoff sim signoff/birch_sieve.toml whole --corner tt` on
+commit 1dda840 (with nothing else loading the machine) simulated 525 us in 949 s, 1.8 CPU seconds per
+simulated microsecond. Per 1 MHz clock cycle it took 107 time points, 21% of them rejected, and 528
+Newton iterations, and 74% of the time went into loading the matrix (device evaluation), 11% into
+factoring it and 3% into solving it. The 6,414 equations carry 41,208 non-zeros with 441 of fill-in.
+
+The agree bench read condition 4 at the same pixel, current, step and code as the whole bench, in a
+whole-circuit run of its own at each corner. The whole bench now runs the model's block decks and reads
+beside its whole-circuit deck and prints the model's count against the circuit's, which removes three
+whole-circuit runs from the sign-off.
+
 ## The comparator decided wrongly in the whole-circuit run
 
 With the real comparator in the whole-circuit deck at tt, the count for 100 pA came out at 102 against
@@ -122,6 +134,14 @@ A whole-circuit read at code 5 and 250 mV stopped at 212.5 us with "time reversa
 after "XSPICE time is behind vtime". ngspice rejected a time step after the Icarus side had already
 advanced past it, and the d_cosim shim can't step back. The same deck at codes 6 and 7 and every CI
 deck ran through. No change was made. A run that stops this way fails its rows, so CI would show it.
+
+It is not rare. Once the command benches read every whole-circuit log for error lines, the trim bench's
+two reads at code 5 (250 mV and 50 mV) both showed a time reversal at 222.50 us in the CI run of
+commit 0b0fea9, at the reset release of the measurement that follows the counted one, about 20 us after
+the count that the bench reads. ngspice stops the transient there and still exits 0, and the counts
+(182 at both steps) and array currents were complete. A run that stops before a figure that it needs
+leaves that figure's measure failed, and the benches now fail on any failed measure, so the reversal
+itself is only reported in the bench's log.
 
 ## The reset pedestal moved the untrimmed read by up to 5%
 
@@ -319,26 +339,48 @@ detector-bias row's from 5.86 mV to 5.07 mV, both against 8 mV. The OTA's bias n
 different mirror, and each mismatch sample of the column bench draws over more devices, so the samples
 are not the same draws as before; the rows were not looked at device by device.
 
-## The test diode is not placed yet
+## The test diode does not solve on the sign-off's models
 
-The per-cell test diode was tried on every pixel as the kit's smallest sky130_fd_pr__diode_pd2nw_05v5
-(0.45 x 0.45 um, area 0.2025 um2, perimeter 1.8 um) with its N-well on a line TESTK at VDD. Two faults
-stopped it, and neither diode nor pin is in the macro.
+The per-cell test diode was placed on every pixel as the kit's sky130_fd_pr__diode_pd2nw_05v5_lvt at
+0.45 x 0.45 um, with area=0.2025 perim=1.8 on each of the 16 instances of array_column (read back in the
+netlist that the sign-off simulated) and its N-well on TESTK at VDD through 1 kOhm. No bench with the
+array solved. The leakage bench's operating point failed in gmin and source stepping and its floor read
+-2,474.5 pA at tt and -614 pA at ff, the column bench's operating points failed, the stability bench
+printed no phase margin, and the whole-circuit test read stopped with a time step too small at pixel 0.
 
-- The test_diode deck (`signoff sim signoff/birch_sieve.toml test_diode --corner CORNER`) gives a
-  reverse leakage into the pixel of 2.1 fA at tt, 1.0 fA at ss and 300 fA at ff and 70 C, each with
-  gmin's 1 fA in it, against the 0.1 pA that the plan gives the diode. The sidewall term dominates and
-  rises about fifty times from 30 C to 70 C. The kit's low-Vt variant of the same size leaks 55 fA at
-  ff in the same deck, and is the candidate.
-- With the diodes placed, the leakage bench's operating point failed and its transient started from
-  nonsense (a floor of -2,456 pA at tt). The kit's card puts a series resistance of well under an ohm
-  on the anode, and that internal node's conductance against the picoamps of a floating pixel is
-  beyond double precision. A copy of the card with that resistance at zero solves, but a project-side
-  copy of a kit model is not a step to take without review. The same resistance makes a current read
-  through the anode come out as zero, so the deck reads the cathode side.
+The earlier attempt put that failure down to a series resistance of well under an ohm, and the plan
+then put it down to the xschem symbol's default area of one square metre. With the area set on every
+instance the failure is the same, and the earlier reading holds. The sign-off loads the kit's combined model library, whose card for this diode sets rs = 600e-12, and
+ngspice divides that by the area in um2, so about 3 nOhm (3.4e8 S) sits between the pixel and the
+junction. A forward sweep of one diode shows it: 350 uA at 1.0 V and 101 mA at 1.2 V. Against that
+conductance the picoamps of a floating pixel are below the rounding of its node voltage, about 60 nA a
+step, so Newton cannot settle the pixel. The kit's libs.tech/ngspice library, which the kit's own .lib
+call uses, takes the card from libs.ref with rs = 600, 2.96 kOhm at this area. With that library the
+same one-pixel deck solves (the detector diode carries 99.9986 pA of its 100 pA at tt and 99.9529 pA
+at ff, the pixel sits at 0.162 V and 0.128 V, and the test diode leaks 1.8 fA and 55.8 fA into it).
 
-The forward drop at 1 nA is 0.490 V at tt, 0.590 V at ss and 0.327 V at ff, so the test mode would set
-TESTK near 0.16 V, 0.06 V and 0.32 V below a pixel at the step-5 level.
+Both cards are the kit's, and the plan allows no project copy of a kit card with another rs. The
+sign-off's configuration can add model files, but the libs.ref card needs the corner parameters of the
+kit's other library, and its wrapper would redefine a subcircuit that the combined library already
+defines. So the diodes and TESTK left the macro again, and the failing case stays as the deck
+benches/test_diode_pixel.sp, run by `signoff sim` on the sign-off's models (-1,204 pA for 100 pA at
+tt). tests/test_diode_pixel.test runs the same deck on the kit's ngspice library at tt and ff in CI
+and stands in until the library question is settled. The test-read bench, its rows and its planted
+fault wait with the diode.
+
+The low-Vt diode alone solves on the combined library, because the test_diode deck drives its anode
+from a source and reads every current on the N-well side. At ff, 70 C and 1.33 V of reverse bias it
+leaks 55.3 fA (the plain pd2nw 300 fA), and its forward drop at 1 nA is 0.550 V at tt, 0.644 V at ss
+and 0.396 V at ff, 55 mV to 69 mV above the plain diode's. Each figure includes gmin's 1 fA to 1.3 fA.
+A first version of the deck drove the forward diode from a 1 nA source, and its operating point failed
+on the same internal node, so the deck now sweeps the N-well instead.
+
+Two weaknesses came out of the placement. The leakage floor row had only a maximum, so the unsolved
+-2,474.5 pA read as met; the row now has a minimum of -0.05 pA too. And a test diode placed with anode
+and cathode swapped, which forward-biases every pixel from TESTK, leaves the leakage floor unchanged at
+0.022 pA, because every column is clamped in that deck and no pixel reaches BUS. The column bench sees
+it (422 mV off at step 1 at tt), so the fault for that slip belongs on the column bench once the diode
+is placed.
 
 ## The sweep's agreement row is weak by construction
 
