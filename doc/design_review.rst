@@ -341,7 +341,8 @@ no row judges, and X3, whose configuration is not built.
      - serious
      - One make target for each configuration, run side by side by `make -j` after the tests, the
        macro's first; the agree bench's three whole-circuit runs folded into the whole bench.
-     - CI time and longest bench in the README.
+     - CI time and longest bench in the README: 30.7 minutes in the CI run of 848c9d6, the whole bench
+       at ss the longest at 28.1 minutes against its time-out of 70.
    * - E3
      - The kit's combined model library, which the sign-off loads, gives the pd2nw_05v5_lvt card rs =
        600e-12 Ohm over the area in um2, 3 nOhm at 0.2025 um2. No floating pixel carrying the diode

@@ -38,16 +38,14 @@ in [doc/design_notes.md](doc/design_notes.md), the review of the plan in
 
 ## Results
 
-Every row of the specification, from the CI run of commit 1d87b53 on a clean clone (`bash .ci/run` with
-an empty HOME, 2026-12-25, 23.0 minutes on 8 cores): SIGNOFF PASS for signoff/birch_sieve.toml and for
-signoff/integrator.toml. The pending list holds only the specification's later work, the per-cell test
-diode and the 32 x 32 array, which the run of 1d87b53 did not list. Figures are from that run's
-build/signoff/NAME/spec/table.md. The integrator is simulated from its Magic extraction and every other
-analog block from its schematic. The commit after it changes only these documents. Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff
-(1.98 V, 70 C, cap low), and each figure is the worst corner, named beside it. The untrimmed reads are
-converted against the reference read (I = I_ref x COUNT_ref / COUNT, with the nominal IREF/8192 and I1
-taken as zero); the trimmed read is converted with the nominal Cf and the residual gain of production
-trim.
+Every row of the specification, from the CI run of commit 848c9d6 on a clean clone (`bash .ci/run` with
+an empty HOME, 2026-12-25, 30.7 minutes on 8 cores): SIGNOFF PASS for signoff/birch_sieve.toml and for
+signoff/integrator.toml. Figures are from that run's build/signoff/NAME/spec/table.md and its logs,
+and the commits after it change only documents. The integrator is simulated from its Magic extraction and every other analog block from its schematic.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, cap high) and ff (1.98 V, 70 C, cap low), and each
+figure is the worst corner, named beside it. The untrimmed reads are converted against the reference
+read (I = I_ref x COUNT_ref / COUNT, with the nominal IREF/8192 and I1 taken as zero); the trimmed read
+is converted with the nominal Cf and the residual gain of production trim.
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
@@ -71,6 +69,9 @@ trim.
 | Logic after the OpenROAD flow, worst setup slack, slow and fast, 5% derate | at least 0 | 8.47 ns | flow | met |
 | Logic after the OpenROAD flow, worst hold slack, slow and fast, 5% derate | at least 0 | 0.085 ns | flow | met |
 | Logic after the OpenROAD flow, router violations | 0 | 0 | flow | met |
+| Test read, no detector bonded: condition-4 counts at two addresses, TESTK one forward drop below the step-7 bus (project row test_read_count) | 12 to 60 | not run | transistors | pending: test diode not placed |
+| Test read: ratio of the two counts (test_read_ratio) | 0.7 to 1.4 | not run | transistors | pending: test diode not placed |
+| Test read: conditions 2 and 3 time out at 64 cycles (test_read_disables) | at least 2 | not run | transistors | pending: test diode not placed |
 
 Converted with the nominal Cf, the untrimmed read would be 15.8% off at ss and 17.9% at ff, because the
 kit's MIM corners move Cf at code 8 by +18% and -16%; three attempts on that conversion are recorded in
@@ -89,9 +90,17 @@ ff, effective Cf 66.7 fF at code 8 at tt, and a neighbour shorted to DETCOM move
 (bit-weight row, 117%), a bit-3 plate left out of the centroid (LVS), the row switches placed from the
 low-threshold reset switch (model_id_hot, 1.13), TIMEOUT left out of the pin compare that restarts a
 measurement (logic bench, 540 failed checks), and both sink steering switches on one gate line
-(ref_off_leakage, 288,686 pA at ff). The datasheet is [doc/datasheet.md](doc/datasheet.md). The per-cell
-test diode is not in the macro yet: the kit's smallest P+/N-well diode leaks 0.30 pA at ff against its
-0.1 pA budget, and its card leaves floating pixels unsolvable in ngspice (design notes).
+(ref_off_leakage, 288,686 pA at ff). The datasheet is [doc/datasheet.md](doc/datasheet.md).
+
+The per-cell test diode is not in the macro yet, and TESTK is not a pin (signoff/pending, row
+test_diode). The kit's low-Vt P+/N-well diode at 0.45 x 0.45 um, the planned device, leaks 55.3 fA at
+ff and 70 C against its 0.1 pA budget, and its forward drop at 1 nA is 0.550 V, 0.644 V and 0.396 V at
+tt, ss and ff (`signoff sim signoff/birch_sieve.toml test_diode --corner CORNER` on commit 1dda840). But the kit's combined model library, which the sign-off loads, gives
+that diode a series resistance of 3 nOhm, and no floating pixel carrying it solves in ngspice, while
+the kit's ngspice library (2.96 kOhm) solves the same pixel (tests/test_diode_pixel.test, run in CI).
+The test software already judges a test read of every address against the median count
+(`judge_test_reads`). The test-read bench and its rows wait with the diode; the design notes give the
+details.
 
 ## Setting up and running
 
@@ -102,7 +111,8 @@ run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that ev
 on the pending list.
 
 The whole-circuit read at the typical corner (the reference read, condition 4 at 100 pA, then
-condition 1 at the 64-cycle timeout), with the netlists, the layout and the logic built first:
+condition 1 at the 64-cycle timeout, with the model's count beside it), with the netlists, the layout
+and the logic built first:
 
     make whole
 
@@ -111,16 +121,22 @@ The tests and the full sign-off, as CI runs them:
     make check
 
 `make check` types every generated netlist out again and compares it with the committed copy, runs the
-tcltest suite under tests/, and then runs `signoff run` on every configuration in signoff/: the macro
-(signoff/birch_sieve.toml) and the drawn integrator (signoff/integrator.toml, with DRC, LVS, extraction
-and its loop bench). The macro's benches include the model's (trim, cancel, agree, lowlight), each of
-which runs its own block decks, writes the model's parameters into its run folder and runs the model in
-Icarus, and the logic bench and the OpenROAD flow (`make flow` runs the flow alone). CI (`.ci/run`) calls
-`make check` after checking the tools. The whole CI run took 23.0 minutes (1377 s) on 8 cores on a
-clean clone of commit 1d87b53 with an empty HOME, most of it in the whole-circuit runs (whole and agree
-at three corners, and the two trimmed reads); the whole bench alone takes about 21 minutes of CPU at ss.
-Commit ec8a24e, which adds only the pending list's rows and documents, passed CI on a clean clone in
-28.9 minutes (1733 s) with the same verdicts, so the time varies by several minutes between runs.
+tcltest suite under tests/, and then runs `signoff run` on every configuration in signoff/, one make
+target each (`make signoff-birch_sieve`, `make signoff-integrator`), side by side under `make -j`. The
+macro's configuration, with the whole-circuit decks, starts first on six cores, and the drawn
+integrator's (DRC, LVS, extraction and its loop bench) runs beside it on two, so a drawn block never
+waits for the macro. The whole bench runs the whole-circuit deck and, beside it, the model's block decks
+and reads, so the model's agreement takes the whole circuit's own count. The model's other benches
+(trim, cancel, lowlight) each run their own block decks, write the model's parameters into their run
+folder and run the model in Icarus, and the logic bench and the OpenROAD flow run as benches too
+(`make flow` runs the flow alone). CI (`.ci/run`) calls `make check` after checking the tools.
+
+The whole CI run took 30.7 minutes (1841 s) on 8 cores on a clean clone of commit 848c9d6 with an
+empty HOME. Its longest bench was the whole bench at ss, 28.1 minutes against its time-out of 70;
+every bench ran in under two thirds of its time-out. The configurations, once run one after another,
+now overlap, and the agree bench's three whole-circuit runs are gone, but every whole-circuit run still
+costs about 1.8 CPU seconds per simulated microsecond alone and more beside the rest (design notes,
+"Whole-circuit run time").
 
 `make layout` draws the integrator into build/layout/integrator.gds, and `make crossings` runs each
 block's shortest bench at the crossings of the ranges (outside CI). The datasheet's plots are made by
@@ -140,8 +156,8 @@ one script after `make check`, in a virtual environment with numpy, matplotlib a
 | model/ | the real-number SystemVerilog model: array, integrator and comparator around the RTL |
 | flow/ | the OpenROAD flow script of the logic, with its config.mk and SDC |
 | benches/ | ngspice decks, the model's block decks, the model's command benches (Tcl) and their tester in SystemVerilog |
-| software/ | Tcl test software: counts to currents, referenced conversion and four-condition cancellation |
+| software/ | Tcl test software: counts to currents, referenced conversion, four-condition cancellation and the judging of test reads |
 | signoff/ | the sign-off configurations, the copies of the locked limits, and the pending list |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
-| tests/ | tcltest cases, the reset test and the logic bench (tests/rtl), the planted faults (tests/faults), the model's design-value parameters for the logic bench (tests/cases) and cited fixtures |
+| tests/ | tcltest cases (the test software, and the floating pixel with its test diode on the kit's ngspice library), the reset test and the logic bench (tests/rtl), the planted faults (tests/faults), the model's design-value parameters for the logic bench (tests/cases) and cited fixtures |
 | doc/ | datasheet, design notes, review table, attempt records, crossings and plots |

@@ -8,7 +8,9 @@ the leakage of the switch array. A reference read counts a known current, IREF/8
 sink, so that the test software can convert every read against it without knowing the absolute Cf.
 
 Figures below are from the CI run of commit 1d87b53 on a clean clone (`bash .ci/run`, 2026-12-25), with
-the kit's models, unless a figure names another run. In that run the integrator is simulated from its
+the kit's models, unless a figure names another run. The CI run of commit 848c9d6, in which the whole
+bench also runs the model and the agree bench is gone, gave the same figure for every row and the same
+counts, errors and supply current in the whole bench at every corner. In that run the integrator is simulated from its
 Magic extraction and every other analog block from its schematic. Each figure says whether it comes
 from transistors (with the extracted integrator), from the real-number model, or from the logic's RTL
 and flow.

@@ -38,10 +38,13 @@ is still a breakpoint, so the digital timing is unchanged.
 
 The whole-circuit deck now ends its transient with `rusage all`, so every run's log gives its own cost.
 The run of the whole bench at tt made by `signoff sim signoff/birch_sieve.toml whole --corner tt` on
-commit 1dda840 (with nothing else loading the machine) simulated 525 us in 949 s, 1.8 CPU seconds per
+commit 1dda840, beside one or two other runs on the 8 cores, simulated 525 us in 949 s, 1.8 CPU seconds per
 simulated microsecond. Per 1 MHz clock cycle it took 107 time points, 21% of them rejected, and 528
 Newton iterations, and 74% of the time went into loading the matrix (device evaluation), 11% into
-factoring it and 3% into solving it. The 6,414 equations carry 41,208 non-zeros with 441 of fill-in.
+factoring it and 3% into solving it. The 6,414 equations carry 41,208 non-zeros with 441 of fill-in. In the
+CI run of commit 848c9d6 the same deck took 1,339 s at tt, 1,684 s at ss and 1,539 s at ff beside the
+rest of the sign-off, and the whole bench, with its block decks and model reads, 25.7, 28.1 and 22.3
+minutes.
 
 The agree bench read condition 4 at the same pixel, current, step and code as the whole bench, in a
 whole-circuit run of its own at each corner. The whole bench now runs the model's block decks and reads
@@ -348,16 +351,17 @@ array solved. The leakage bench's operating point failed in gmin and source step
 -2,474.5 pA at tt and -614 pA at ff, the column bench's operating points failed, the stability bench
 printed no phase margin, and the whole-circuit test read stopped with a time step too small at pixel 0.
 
-The earlier attempt put that failure down to a series resistance of well under an ohm, and the plan
-then put it down to the xschem symbol's default area of one square metre. With the area set on every
-instance the failure is the same, and the earlier reading holds. The sign-off loads the kit's combined model library, whose card for this diode sets rs = 600e-12, and
-ngspice divides that by the area in um2, so about 3 nOhm (3.4e8 S) sits between the pixel and the
-junction. A forward sweep of one diode shows it: 350 uA at 1.0 V and 101 mA at 1.2 V. Against that
-conductance the picoamps of a floating pixel are below the rounding of its node voltage, about 60 nA a
-step, so Newton cannot settle the pixel. The kit's libs.tech/ngspice library, which the kit's own .lib
-call uses, takes the card from libs.ref with rs = 600, 2.96 kOhm at this area. With that library the
-same one-pixel deck solves (the detector diode carries 99.9986 pA of its 100 pA at tt and 99.9529 pA
-at ff, the pixel sits at 0.162 V and 0.128 V, and the test diode leaks 1.8 fA and 55.8 fA into it).
+The earlier attempt put that failure down to a series resistance of well under an ohm, and the plan then
+put it down to the xschem symbol's default area of one square metre. With the area set on every instance
+the failure is the same, and the earlier reading holds. The sign-off loads the kit's combined model
+library, whose card for this diode sets rs = 600e-12, and ngspice divides that by the area in um2, so
+about 3 nOhm (3.4e8 S) sits between the pixel and the junction. A forward sweep of one diode shows it:
+350 uA at 1.0 V and 101 mA at 1.2 V. Against that conductance the picoamps of a floating pixel are below
+the rounding of the current through it, about 60 nA a step, so Newton cannot settle the pixel. The
+kit's other model library, libs.tech/ngspice (its sky130.lib.spice), takes the card from libs.ref with
+rs = 600, 2.96 kOhm at this area. With that library the same one-pixel deck solves (the detector diode
+carries 99.9986 pA of its 100 pA at tt and 99.9529 pA at ff, the pixel sits at 0.162 V and 0.128 V, and
+the test diode leaks 1.8 fA and 55.8 fA into it).
 
 Both cards are the kit's, and the plan allows no project copy of a kit card with another rs. The
 sign-off's configuration can add model files, but the libs.ref card needs the corner parameters of the
@@ -392,3 +396,12 @@ I3 swapped inside the sweep. The tcltest cases with unequal I1 and I3 catch that
 only that the sweep and read_detector take the same path through the software. An address dependence
 of conditions 1 and 3 in the transistors would need a whole-circuit read at two addresses, which no
 bench makes yet.
+
+## The flow raced its own stages under make -j
+
+With the configurations run side by side by `make -j`, the first CI run of the change (commit 0b0fea9)
+lost the flow bench. The stock flow's make stopped at floorplanning with "No rule to make target
+2_1_floorplan.sdc". GNU make hands its -j, its -k and its job server to every child through MAKEFLAGS,
+so the flow's own Makefile, which the flow script starts, ran its stages in parallel, and they are not
+written for that. The sign-off targets now start `signoff run` without MAKEFLAGS, MFLAGS and MAKELEVEL,
+and the flow script drops them as well before it starts the flow.
