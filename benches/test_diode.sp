@@ -1,7 +1,7 @@
-Birch-sieve test diode: the placed low-Vt pd2nw at a pixel's reverse bias, and its forward drop at 1 nA
-* The 0.45 x 0.45 um pd2nw_05v5_lvt of every pixel, its anode at the bus level of step 5 (0.65 V, 250 mV
-* above DETCOM) and its N-well at TESTK, held at VDD through 1 kOhm as in every read. The plain pd2nw_05v5
-* of the same size sits beside it for comparison.
+Birch-sieve test diode: the planned low-Vt pd2nw at a pixel's reverse bias, and its forward drop at 1 nA
+* The 0.45 x 0.45 um pd2nw_05v5_lvt planned for every pixel, its anode at the bus level of step 5
+* (0.65 V, 250 mV above DETCOM) and its N-well at TESTK, held at VDD through 1 kOhm as in every read.
+* The plain pd2nw_05v5 of the same size sits beside it for comparison.
 
 * SUPPLIES AND LEVELS
 vpixel PIXEL 0 0.65
