@@ -372,6 +372,20 @@ tt). tests/test_diode_pixel.test runs the same deck on the kit's ngspice library
 and stands in until the library question is settled. The test-read bench, its rows and its planted
 fault wait with the diode.
 
+The test-read deck was written as planned (no detectors, STEP 7, TRIM 8, the 64-cycle code, condition 4
+at two addresses and conditions 2 and 3 at the first) and run once outside the project, with plain
+ngspice on the netlist with the diodes and a scratch copy of the combined card whose rs was set to the
+ngspice library's 600. Neither the deck nor that copy is kept, so its figures cannot be made again from
+the project and stand here only as a sign that the test mode works once a pixel solves: counts of 21
+and 21 at tt (addresses 0 and 255), 25 and 25 at ss (255 and 86) and 18 and 18 at ff (0 and 171),
+ratio 1.0, and conditions 2 and 3 timed out at every corner, in about 13 CPU minutes a corner. The
+deck met two failures of its own on the way. A 1 nA source forced into the replica diode's anode made
+the matrix singular at the same internal node, so the replica draws its 1 nA from the N-well with the
+anode at 0 V. And a TESTK that followed the replica from the start left the operating point without
+convergence (the fallback put the array at -0.47 V), so the operating point takes each corner's drop
+from the test_diode deck and TESTK moves onto the replica's own drop in the first microsecond, before
+the reset is released.
+
 The low-Vt diode alone solves on the combined library, because the test_diode deck drives its anode
 from a source and reads every current on the N-well side. At ff, 70 C and 1.33 V of reverse bias it
 leaks 55.3 fA (the plain pd2nw 300 fA), and its forward drop at 1 nA is 0.550 V at tt, 0.644 V at ss
