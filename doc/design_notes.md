@@ -373,7 +373,7 @@ and stands in until the library question is settled. The test-read bench, its ro
 fault wait with the diode.
 
 The test-read deck was written as planned (no detectors, STEP 7, TRIM 8, the 64-cycle code, condition 4
-at two addresses and conditions 2 and 3 at the first) and run once outside the project, with plain
+at two addresses and conditions 2 and 3 at the first) and run outside the project, with plain
 ngspice on the netlist with the diodes and a scratch copy of the combined card whose rs was set to the
 ngspice library's 600. Neither the deck nor that copy is kept, so its figures cannot be made again from
 the project and stand here only as a sign that the test mode works once a pixel solves: counts of 21
