@@ -8,9 +8,8 @@ is nominal, with no mismatch sample (`--samples 0`).
 
 The figures below come from `make crossings` on commit 9d58bb9 (each corner's logs in
 build/crossings/CORNER). The reference sink came later, and its two rows come from its own deck run
-alone at each crossing (`signoff sim crossings/crossings.toml reference --corner CORNER --samples 0`) on
-the commit that added the per-cell test diode; that deck holds the bias mirror and the sink only, which
-the test diode does not touch.
+alone at each crossing (`signoff sim crossings/crossings.toml reference --corner CORNER --samples 0`) with
+the deck, mirror and sink of commit 1dda840, which are those of 87ae400 unchanged.
 
 | Crossing | Process | Supply | Temperature | Resistors and MIM |
 |---|---|---|---|---|
