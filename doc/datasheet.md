@@ -327,7 +327,7 @@ factor of 5 in current (about 60 mV of TESTK), so no fixed TESTK serves every di
 
 TESTK must never go below 0 V, where the N-well would forward-bias into the substrate. At STEP 7 one
 forward drop below the bus leaves at least 100 mV at every corner (table above), while at STEP 5 it
-leaves about 5 mV at ss and 0 C.
+leaves 6 mV at ss and 0 C (0.65 V less 0.644 V).
 
 | Address | COUNT | TIMED_OUT | Verdict |
 |---|---|---|---|
@@ -338,5 +338,6 @@ leaves about 5 mV at ss and 0 C.
 
 A dead address times out because the bus and column junctions carry about 2.6 pA at 70 C, far under
 the 260 pA that 64 cycles can see. At the 32768-cycle code the same junctions would count about 6,400
-at ff and pass, so test reads use the 64-cycle code only. Conditions 2 and 3 at a test address time out
+at ff and pass, so test reads use the 64-cycle code only. These two figures are hand estimates from the
+junction leakage, not simulated. Conditions 2 and 3 at a test address time out
 as well, because neither connects the selected pixel to BUS.
