@@ -133,9 +133,9 @@ folder and run the model in Icarus, and the logic bench and the OpenROAD flow ru
 
 The whole CI run took 30.7 minutes (1841 s) on 8 cores on a clean clone of commit 848c9d6 with an
 empty HOME. Its longest bench was the whole bench at ss, 28.1 minutes against its time-out of 70;
-every bench ran in under two thirds of its time-out. A second run, on commit 9f599c6, whose changes
-after 848c9d6 are only documents and a deck comment, took 28.0 minutes (1682 s) with the same verdicts,
-its longest bench again the whole bench at ss, 25.8 minutes. The configurations, once run one after another,
+every bench ran in under two thirds of its time-out. Two more runs, on commits 9f599c6 and 307f509, whose changes
+after 848c9d6 are only documents and comments, took 28.0 minutes (1682 s) and 28.6 minutes (1717 s)
+with the same verdicts, their longest bench again the whole bench at ss, 25.8 and 26.5 minutes. The configurations, once run one after another,
 now overlap, and the agree bench's three whole-circuit runs are gone, but every whole-circuit run still
 costs about 1.8 CPU seconds per simulated microsecond alone and more beside the rest (design notes,
 "Whole-circuit run time").
